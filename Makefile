@@ -1,13 +1,26 @@
 # Cascade tuned lowpass
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+# Let the benches that signoff starts find the environment's python3 first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test unit signoff pending clean
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean
 
 all: rtl
+
+# Build the Python environment from the requirements
+python: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 IVERILOG ?= iverilog
 RTL_BUILD := build/rtl
@@ -20,15 +33,20 @@ $(RTL_BUILD)/cap_search.vvp: rtl/cap_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # Run the whole circuit at the typical corner
-sim: rtl
+sim: python rtl
 	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --out build/sim
 
+# Run the lock again with a second largest step, outside CI, at one corner
+CORNER ?= tt
+lock-retry: python rtl
+	LPF_LOCK_ATTEMPTS=2 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
+
 # Run the unit tests of the measurements and the model
-unit:
+unit: python
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then list what is still open
-signoff: rtl
+signoff: python rtl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -28,7 +28,7 @@ vcode1 code1 0 {code1*vdd}
 vcode2 code2 0 {code2*vdd}
 vcode3 code3 0 {code3*vdd}
 vtune_source tune_source 0 {vtune_hold}
-rtune tune_source vtune 1meg
+rtune tune_source vtune 10k
 
 * Input of 200 mVpp differential at 100 kHz through 1 kohm a side
 vinp inp_source vcm dc 0 sin(0 50m 100k)
@@ -41,8 +41,11 @@ coutn outn 0 0.5p
 * Filter
 xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
 
+* Prove the operating point, which must start VTUNE on its hold
+.meas tran vtune_start find v(vtune) at=0
+
 .control
-save v(osc) v(outp) v(outn)
+save v(osc) v(outp) v(outn) v(vtune)
 tran 10n $&tstop 0 $&tmax
 let output = v(outp) - v(outn)
 wrdata master.txt v(osc)

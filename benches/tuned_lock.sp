@@ -46,20 +46,24 @@ alogic_out [code3_d code2_d code1_d code0_d done_d fault_d] [code3 code2 code1 c
 cfault fault 0 10f
 
 * Lock, search and supply current
-.meas tran idd_avg avg i(vsupply) from=110u to=120u
+.meas tran idd_avg avg i(vsupply) from=95u to=105u
 .meas tran t_done when v(done)={0.5*vdd} rise=1
 .meas tran vtune_at_done find v(vtune) when v(done)={0.5*vdd} rise=1
 .meas tran c1_at_done find v(xdut.c1) when v(done)={0.5*vdd} rise=1
-.meas tran code0 find v(code0) at=119u
-.meas tran code1 find v(code1) at=119u
-.meas tran code2 find v(code2) at=119u
-.meas tran code3 find v(code3) at=119u
-.meas tran fault_final find v(fault) at=119u
+.meas tran code0 find v(code0) at=104u
+.meas tran code1 find v(code1) at=104u
+.meas tran code2 find v(code2) at=104u
+.meas tran code3 find v(code3) at=104u
+.meas tran fault_final find v(fault) at=104u
 .meas tran t_enable param='tenable'
 
 .control
 save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply)
-tran 10n 120u 0 $&tmax
+* Keep the analog truncation tolerance at its default of 7, since ngspice cuts it to 1 for
+* any deck with code models. The bridges only pass clock and code edges, and the cut
+* cost about 1.5 times the time points.
+set xtrtol=7
+tran 10n 105u 0 $&tmax
 wrdata vtune.txt v(vtune)
 .endc
 

@@ -25,7 +25,7 @@ vcode1 code1 0 {code1*vdd}
 vcode2 code2 0 {code2*vdd}
 vcode3 code3 0 {code3*vdd}
 vtune_source tune_source 0 {vtune_hold}
-rtune tune_source vtune 1meg
+rtune tune_source vtune 10k
 
 * Differential input through 1 kohm a side
 vinp inp_source vcm dc 0 ac 0.5
@@ -39,6 +39,11 @@ coutn outn 0 0.5p
 xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
 
 .control
+
+* Prove the operating point, which must hold VTUNE on its source
+op
+let vtune_op = v(vtune)
+print vtune_op
 
 * Gain
 ac dec 100 1k 10meg

@@ -12,39 +12,28 @@ XWP XP VSS cparasitic c={20f*units} ; bottom plates and wire estimate
 XWN XN VSS cparasitic c={20f*units}
 .ends cap_bank_switch
 
-.subckt cap_bank_driver B G VDD VSS
-XM1 BB B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XM2 BB B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM3 G BB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XM4 G BB VDD VDD sg13_lv_pmos w=2u l=0.13u
-.ends cap_bank_driver
-
 .subckt cap_bank P N B0 B1 B2 B3 VDD VSS
 
-* gate drivers
-XD0 B0 G0 VDD VSS cap_bank_driver
-XD1 B1 G1 VDD VSS cap_bank_driver
-XD2 B2 G2 VDD VSS cap_bank_driver
-XD3 B3 G3 VDD VSS cap_bank_driver
+* B0 to B3 are the switch gates, driven by one code_buffer a bit at the top level
 
 * bit 0
-XS0 XP0 XN0 G0 VSS cap_bank_switch units=1
+XS0 XP0 XN0 B0 VSS cap_bank_switch units=1
 XU0 P N XP0 XN0 cap_bank_unit
 
 * bit 1
-XS1 XP1 XN1 G1 VSS cap_bank_switch units=2 ; one switch per bit, its kit device multiplied with the units
+XS1 XP1 XN1 B1 VSS cap_bank_switch units=2 ; one switch per bit, its kit device multiplied with the units
 XU1A P N XP1 XN1 cap_bank_unit
 XU1B P N XP1 XN1 cap_bank_unit
 
 * bit 2
-XS2 XP2 XN2 G2 VSS cap_bank_switch units=4
+XS2 XP2 XN2 B2 VSS cap_bank_switch units=4
 XU2A P N XP2 XN2 cap_bank_unit
 XU2B P N XP2 XN2 cap_bank_unit
 XU2C P N XP2 XN2 cap_bank_unit
 XU2D P N XP2 XN2 cap_bank_unit
 
 * bit 3
-XS3 XP3 XN3 G3 VSS cap_bank_switch units=8
+XS3 XP3 XN3 B3 VSS cap_bank_switch units=8
 XU3A P N XP3 XN3 cap_bank_unit
 XU3B P N XP3 XN3 cap_bank_unit
 XU3C P N XP3 XN3 cap_bank_unit

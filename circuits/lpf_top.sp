@@ -5,11 +5,17 @@
 * bias and references
 XBIAS IREF VTUNE IBIAS VPC VNC NREF VCM VMID VDD VSS tune_bias
 
+* one code buffer a bit for all six banks
+XD0 CODE0 B0 VDD VSS code_buffer
+XD1 CODE1 B1 VDD VSS code_buffer
+XD2 CODE2 B2 VDD VSS code_buffer
+XD3 CODE3 B3 VDD VSS code_buffer
+
 * master and first slave integrator
-XCORE INP INN S1P S1N CMC1 OSC CODE0 CODE1 CODE2 CODE3 EN IBIAS VPC VNC VCM NREF VDD VSS core
+XCORE INP INN S1P S1N CMC1 OSC B0 B1 B2 B3 EN IBIAS VPC VNC VCM NREF VDD VSS core
 
 * rest of the slave
-XSLAVE S1P S1N CMC1 OUTP OUTN CODE0 CODE1 CODE2 CODE3 IBIAS VPC VNC VCM VDD VSS slave
+XSLAVE S1P S1N CMC1 OUTP OUTN B0 B1 B2 B3 IBIAS VPC VNC VCM VDD VSS slave
 
 * tuning loop
 XPUMP CLK OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS pfd_cp
@@ -24,9 +30,9 @@ XW5 NREF VSS cparasitic c=50f
 XW6 VTUNE VSS cparasitic c=50f
 
 * code line wire loads
-XW7 CODE0 VSS cparasitic c=60f ; reaches six banks
-XW8 CODE1 VSS cparasitic c=60f
-XW9 CODE2 VSS cparasitic c=60f
-XW10 CODE3 VSS cparasitic c=60f
+XW7 B0 VSS cparasitic c=60f ; reaches six banks
+XW8 B1 VSS cparasitic c=60f
+XW9 B2 VSS cparasitic c=60f
+XW10 B3 VSS cparasitic c=60f
 
 .ends lpf_top

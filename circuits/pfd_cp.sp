@@ -55,9 +55,16 @@ xosc_buf osc_in_b osc_in VDD VSS pfd_inverter
 xcclock clock VSS cparasitic c=10f
 xcosc osc VSS cparasitic c=10f
 
-* Divide by four, a two-stage twisted ring held at zero while EN is low
-xdivider1 divider2_b clock clock_b enable_b enable divider1 divider1_b VDD VSS pfd_dff
-xdivider2 divider1 clock clock_b enable_b enable divider2 divider2_b VDD VSS pfd_dff
+* Run the pump only while EN and DONE are high and HOLD is low
+xready done enable ready_b VDD VSS pfd_nand2
+xactive ready_b HOLD active VDD VSS pfd_nor2
+xactive_inv active active_b VDD VSS pfd_inverter
+
+* Divide by four, a two-stage twisted ring held at zero while the pump is off
+* The reset gives the ring a defined state in every operating point, since a running
+* ring has two stable states at DC and the solver failed between them.
+xdivider1 divider2_b clock clock_b active_b active divider1 divider1_b VDD VSS pfd_dff
+xdivider2 divider1 clock clock_b active_b active divider2 divider2_b VDD VSS pfd_dff
 * Gate both detector clocks with the pump's enable, so that the held flip-flops do not
 * toggle while the detector is reset. ngspice stopped with a time step too small on the
 * master's edges in the held flip-flop.
@@ -77,7 +84,6 @@ xdelay1 both_b delay1 VDD VSS pfd_inverter wn=0.3u wp=0.6u l=0.8u $ long gates s
 xdelay2 delay1 delay2 VDD VSS pfd_inverter wn=0.3u wp=0.6u l=0.8u
 xdelay3 delay2 delay3 VDD VSS pfd_inverter wn=0.3u wp=0.6u l=0.8u
 xdelay4 delay3 both_late_b VDD VSS pfd_inverter wn=0.3u wp=0.6u l=0.8u
-xactive done_b HOLD active VDD VSS pfd_nor2
 xreset both_late_b active reset VDD VSS pfd_nand2
 xreset_inv reset reset_b VDD VSS pfd_inverter
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|no such vector|failed!", re.M)
+OPERATING_POINT = re.compile(r"source stepping failed|Transient op started|Transient op failed")
 
 
 class SimulationError(RuntimeError):
@@ -59,6 +60,19 @@ def deck(template, name, folder, header, netlist, parameters=None):
     return path
 
 
+def check(output, name, log):
+    """Raise on a run that stopped, reported an error, or went on from a failed operating point."""
+    if "Timestep too small" in output:
+        raise SimulationError(f"{name}: 'Timestep too small'; see {log}")
+
+    # Refuse a run whose operating point failed, since ngspice then goes on from a transient op
+    # and every figure after it measures a wrong bias
+    if match := OPERATING_POINT.search(output):
+        raise SimulationError(f"{name}: the operating point failed ('{match.group(0)}'); see {log}")
+    if match := FATAL.search(output):
+        raise SimulationError(f"{name}: '{match.group(0).strip()}'; see {log}")
+
+
 def run(path, minutes=30):
     """Run one deck in batch mode in its own folder and return the figures it printed."""
     path = Path(path)
@@ -70,10 +84,7 @@ def run(path, minutes=30):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path.name} ran over {minutes} minutes") from None
     log.write_text(done.stdout + done.stderr)
-    if "Timestep too small" in done.stdout + done.stderr:
-        raise SimulationError(f"{path.name}: 'Timestep too small'; see {log}")
-    if match := FATAL.search(done.stdout + done.stderr):
-        raise SimulationError(f"{path.name}: '{match.group(0).strip()}'; see {log}")
+    check(done.stdout + done.stderr, path.name, log)
     if done.returncode != 0:
         raise SimulationError(f"{path.name} exited with {done.returncode}; see {log}")
     figures = {}

@@ -1,5 +1,7 @@
 """Whole-filter runs shared by the command benches"""
 
+import os
+
 import numpy as np
 
 from lpf import measure, spice
@@ -8,7 +10,8 @@ THD_FREQUENCY = 100e3
 THD_CYCLES = 4
 NOISE_START, NOISE_STOP = 10.0, 1e6
 STEPS = ("20n", "19n", "21n")
-LOCK_STEPS = STEPS[:2]
+LOCK_ATTEMPTS = int(os.environ.get("LPF_LOCK_ATTEMPTS", "1"))
+HOLD_TOLERANCE = 1e-3
 
 
 def fresh(folder, *names):
@@ -37,8 +40,8 @@ def held_parameters(code, vtune, stop):
 
 def lock(header, netlist, folder):
     """Run the lock transient and return its figures, the searched code and the locked VTUNE."""
-    # Try the lock twice at most, since one attempt takes about 30 minutes of CPU
-    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"], steps=LOCK_STEPS)
+    # Try the lock once, since one attempt takes about 20 minutes of CPU; make lock-retry runs it again outside CI
+    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"], steps=STEPS[:LOCK_ATTEMPTS])
     enable, supply, done_at, fault = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final")
     half = 0.5 * spice.supply()
     code = sum(2 ** bit for bit in range(4) if spice.need(figures, f"code{bit}")[0] > half)
@@ -55,7 +58,12 @@ def lock(header, netlist, folder):
 
 def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
     """Run the held transient with a 100 kHz input; return the master's frequency and the THD."""
-    transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop), ["master.txt", "output.txt"])
+    figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop),
+                           ["master.txt", "output.txt"])
+    start = spice.need(figures, "vtune_start")[0]
+    print(f"{name}: VTUNE starts at {start:.4f} V against a hold of {vtune:.4f} V", flush=True)
+    if abs(start - vtune) > HOLD_TOLERANCE:
+        raise measure.MeasureError(f"VTUNE starts at {start:.4f} V, more than 1 mV from its hold of {vtune:.4f} V")
     time, (master,) = measure.read_columns(folder / "master.txt", 1)
     frequency = measure.frequency(time, master, start=time[-1] - 10e-6)
     time, (output,) = measure.read_columns(folder / "output.txt", 1)
@@ -70,6 +78,9 @@ def small_signal(header, netlist, folder, code, vtune):
     """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
     fresh(folder, "gain.txt", "noise.txt")
     figures = spice.run(spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0)))
+    start = spice.need(figures, "vtune_op")[0]
+    if abs(start - vtune) > HOLD_TOLERANCE:
+        raise measure.MeasureError(f"the small-signal operating point has VTUNE at {start:.4f} V against a hold of {vtune:.4f} V")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
     result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}
     freq, (density,) = measure.read_columns(folder / "noise.txt", 1)

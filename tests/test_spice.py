@@ -59,3 +59,19 @@ def test_supply_must_be_a_number(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     with pytest.raises(spice.SimulationError):
         spice.supply()
+
+
+def test_failed_operating_point_fails_the_run():
+    output = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n"
+    with pytest.raises(spice.SimulationError, match="operating point failed"):
+        spice.check(output, "held.sp", "held.log")
+
+
+def test_recovered_operating_point_passes():
+    output = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    spice.check(output, "held.sp", "held.log")
+
+
+def test_time_step_stop_fails_the_run():
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.check("doAnalyses: TRAN:  Timestep too small; time = 3e-06", "lock.sp", "lock.log")

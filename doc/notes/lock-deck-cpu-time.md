@@ -1,0 +1,15 @@
+# CPU time of the lock deck
+
+## Problem
+
+The lock deck of bench `tuned` took 30 to 35 CPU minutes a corner at 120 us, and a rerun after a time-step stop doubled that. With every corner locking, CI would pass 60 minutes.
+
+## Cause
+
+ngspice cuts the truncation-error tolerance trtol from 7 to 1 in any deck that holds XSPICE code models, and prints "Reducing trtol to 1 for xspice 'A' devices". The lock deck holds the d_cosim search logic and its bridges, so every analog node was integrated seven times more strictly than in the block decks. The 24 gate drivers inside the six banks also added 96 devices on lines that are DC once the search ends.
+
+## Fix
+
+The lock deck sets `xtrtol=7`, which keeps the analog tolerance at its default. The bridges carry only the clock, the master's squared output and the code, so their edge times do not depend on it. One code buffer a bit at the top level now drives all six banks. The deck stops at 105 us and takes one attempt in CI. `make lock-retry CORNER=name` runs a corner again with a second largest step outside CI.
+
+At tt, on the same deck and the schematic, the lock reached 45.5 us with `xtrtol=7` in the CPU time in which it reached 31.5 us without it.
