@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test unit signoff pending clean
+.PHONY: all rtl sim test unit signoff pending clean layout
 
 all: rtl
 
@@ -33,6 +33,15 @@ signoff: rtl
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BUILD := build/layout
+
+# Draw the core in Magic from the kit's generators
+layout:
+	mkdir -p $(LAYOUT_BUILD)
+	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 
 pending:
 	@echo "Open items (signoff/pending):"

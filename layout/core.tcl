@@ -1,0 +1,324 @@
+# Drawn core
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set stop [expr {[info exists env(LAYOUT_STEP)] ? $env(LAYOUT_STEP) : 3}]
+file mkdir $out
+units microns
+snap internal
+drc off
+crashbackups stop
+
+proc say {text} {
+    puts "layout: $text"
+    flush stdout
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Label a port on metal
+proc pin {layer x1 y1 x2 y2 name} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+# Generate a kit device and return its cell name
+proc generate {gencell args} {
+    global scratch
+    load scratch -silent
+    box values 0 0 0 0
+    incr scratch
+    magic::gencell sg13g2::$gencell d$scratch {*}$args
+    set cell [instance list celldef d$scratch]
+    select cell d$scratch
+    delete
+    return $cell
+}
+
+# Place a cell with its origin at x y
+proc place {cell x y {name ""}} {
+    box values $x $y $x $y
+    getcell $cell child 0 0
+    if {$name ne ""} {
+        identify $name
+    }
+}
+
+# Read the contact columns and gate pads of a generated MOS
+proc terminals {cell} {
+    global out
+    cellname filepath $cell $out
+    writeall force $cell
+    set text [read [set file [open $out/$cell.mag]]]
+    close $file
+    set layer ""
+    set strips {}
+    set pads {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer ne "via1" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set x1 [expr {$x1 * 0.005}]; set x2 [expr {$x2 * 0.005}]
+        set y1 [expr {$y1 * 0.005}]; set y2 [expr {$y2 * 0.005}]
+        if {$y2 - $y1 > 0.5} {
+            lappend strips [list $x1 $x2 $y1 $y2]
+        } else {
+            lappend pads [list $x1 $y1 $x2 $y2]
+        }
+    }
+    # Merge the abutting pieces of each contact column
+    set xs {}
+    set ylo -1e9; set yhi 1e9
+    set last -1e9
+    foreach strip [lsort -real -index 0 $strips] {
+        lassign $strip x1 x2 y1 y2
+        set ylo [expr {max($ylo, $y1)}]; set yhi [expr {min($yhi, $y2)}]
+        if {$x1 > $last + 0.001} {
+            if {[info exists left]} {lappend xs [expr {($left + $last) / 2}]}
+            set left $x1
+        }
+        set last [expr {max($last, $x2)}]
+    }
+    lappend xs [expr {($left + $last) / 2}]
+    set padlo 1e9; set padhi -1e9; set padx1 1e9; set padx2 -1e9
+    foreach pad $pads {
+        lassign $pad x1 y1 x2 y2
+        if {$y1 < 0} continue
+        set padlo [expr {min($padlo, $y1)}]; set padhi [expr {max($padhi, $y2)}]
+        set padx1 [expr {min($padx1, $x1)}]; set padx2 [expr {max($padx2, $x2)}]
+    }
+    return [list $xs $ylo $yhi $padx1 $padlo $padx2 $padhi]
+}
+
+# Place a MOS and strap it on metal3
+# Drains are the even contact columns, sources the odd ones. The straps run at
+# a quarter of the column height from its middle, the gate bar over the top pads.
+proc mos {parent gencell x y args} {
+    set cell [generate $gencell {*}$args topc 1 botc 0 conn_gates 1]
+    lassign [terminals $cell] xs ylo yhi padx1 padlo padx2 padhi
+    load $parent -silent
+    place $cell $x $y
+    set mid [expr {$y + ($ylo + $yhi) / 2}]
+    set quarter [expr {max(0.35, ($yhi - $ylo) / 4)}]
+    set dy [expr {$mid + $quarter}]
+    set sy [expr {$mid - $quarter}]
+    set i 0
+    foreach cx $xs {
+        set cx [expr {$x + $cx}]
+        set cy [expr {$i % 2 ? $sy : $dy}]
+        rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.15}] [expr {$cx + 0.1}] [expr {$cy + 0.15}]
+        incr i
+    }
+    set left [expr {$x + [lindex $xs 0] - 0.1}]
+    set right [expr {$x + [lindex $xs end] + 0.1}]
+    set sleft [expr {$x + [lindex $xs 1] - 0.1}]
+    set sright [expr {$x + [lindex $xs [expr {[llength $xs] % 2 ? "end-1" : "end"}]] + 0.1}]
+    set right [expr {max($right, $left + 0.6)}]
+    set sright [expr {max($sright, $sleft + 0.6)}]
+    rect m3 $left [expr {$dy - 0.15}] $right [expr {$dy + 0.15}]
+    rect m3 $sleft [expr {$sy - 0.15}] $sright [expr {$sy + 0.15}]
+    set gy1 [expr {$y + $padlo}]; set gy2 [expr {$y + $padhi}]
+    rect m2 [expr {$x + $padx1 - 0.4}] $gy1 [expr {$x + $padx2}] $gy2
+    set gx [expr {$x + $padx1}]
+    rect via2 $gx $gy1 [expr {$gx + 0.2}] $gy2
+    return [dict create drain [list $left $dy $right] source [list $sleft $sy $sright] \
+        gate [list [expr {$gx + 0.1}] [expr {($gy1 + $gy2) / 2}]] \
+        box [list [expr {$x - 1}] [expr {$y + $ylo - 1}] [expr {$x + 1}] [expr {$y + $padhi + 0.5}]]]
+}
+
+# Stack vias between metal3 and metal6 at one point
+proc stack {x y {top 6}} {
+    set vias {3 via3 4 via4 5 via5}
+    foreach {level via} $vias {
+        if {$level >= $top} break
+        set half [expr {$via eq "via5" ? 1.0 : 0.5}]
+        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+set scratch 0
+load scratch -silent
+
+# Draw the capacitor array with the bank switches
+say "step 1: capacitor array"
+load cap_array -silent
+
+set unit 26.17
+set pitch_x 30.37
+set pitch_y 37.37
+set channel 10.0
+set x0 40.0
+
+# Generate the unit cells
+# The floating pair and the floor are split in two cells each, width kept at the
+# bank's unit so that the array stays regular.
+set cell_bank [generate cap_cmim w $unit l $unit]
+set cell_float [generate cap_cmim w $unit l [format %.2f [expr {0.95e-12 / 1.5e-15 / $unit}]]]
+set cell_floor [generate cap_cmim w $unit l [format %.2f [expr {0.75e-12 / 1.5e-15 / $unit}]]]
+load cap_array -silent
+
+# Rows from the bottom, four units a row, P column then N column
+set rows {
+    {b3 b0 - b3}
+    {b3 b2 b2 b3}
+    {b1 c c b1}
+    {b3 b2 b2 b3}
+    {f b3 b3 f}
+}
+
+# Left bus lines on metal3
+set buses {XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 VSS OUTP OUTN}
+set bus_x {}
+set i 0
+foreach net $buses {
+    dict set bus_x $net [expr {4.0 + $i * 3.0}]
+    incr i
+}
+set top_y [expr {[llength $rows] * $pitch_y + 7.0}]
+set bus_bottom -56.0
+foreach net $buses {
+    set bx [dict get $bus_x $net]
+    rect m3 [expr {$bx - 0.6}] $bus_bottom [expr {$bx + 0.6}] $top_y
+    if {[string match X* $net]} {
+        box values [expr {$bx - 0.6}] [expr {$top_y - 1}] [expr {$bx + 0.6}] $top_y
+        label $net FreeSans 0.5 0 0 0 c m3
+    }
+}
+
+# Place the cells and tie each bottom plate to its track
+set placed 0
+set r 0
+foreach row $rows {
+    set yb [expr {$r * $pitch_y + $channel}]
+    set tracks {}
+    set u 0
+    foreach kind $row {
+        foreach side {P N} {
+            if {$kind eq "-"} continue
+            set c [expr {2 * $u + ($side eq "N")}]
+            set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
+            set cy [expr {$yb + $unit / 2 + 0.6}]
+            switch -glob $kind {
+                b* {
+                    set cell $cell_bank
+                    set bottom X$side[string index $kind 1]
+                }
+                c {
+                    set cell $cell_float
+                    set bottom [expr {$side eq "P" ? "OUTN" : "OUTP"}]
+                }
+                f {
+                    set cell $cell_floor
+                    set bottom VSS
+                }
+            }
+            place $cell $cx $cy
+            incr placed
+            if {$cell eq $cell_bank} {
+                set edge [expr {$cy - $unit / 2 - 0.6}]
+            } elseif {$cell eq $cell_float} {
+                set edge [expr {$cy - 0.95e-12 / 1.5e-15 / $unit / 2 - 0.6}]
+            } else {
+                set edge [expr {$cy - 0.75e-12 / 1.5e-15 / $unit / 2 - 0.6}]
+            }
+            if {![dict exists $tracks $bottom]} {
+                dict set tracks $bottom [dict size $tracks]
+            }
+            set ty [expr {$yb - 2.0 - 2.0 * [dict get $tracks $bottom]}]
+            set tx [expr {$cx + ($side eq "P" ? -6.0 : 6.0)}]
+            rect m5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$edge + 0.1}]
+            rect via4 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
+            set bx [dict get $bus_x $bottom]
+            rect m4 [expr {$bx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
+            rect via3 [expr {$bx - 0.5}] [expr {$ty - 0.5}] [expr {$bx + 0.5}] [expr {$ty + 0.5}]
+        }
+        incr u
+    }
+    incr r
+}
+say "step 1: $placed capacitor cells placed"
+
+# Join the top plates by metal6 combs
+# Each column's strap runs between the cells only, over its own plates in the
+# subcells, so OUTP reaches the bus above the array and OUTN the one below.
+set columns 8
+set array_top [expr {[llength $rows] * $pitch_y}]
+for {set c 0} {$c < $columns} {incr c} {
+    set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
+    if {$c % 2 == 0} {
+        rect m6 [expr {$cx - 4}] [expr {$channel + 2}] [expr {$cx + 4}] [expr {$array_top + 7}]
+    } else {
+        rect m6 [expr {$cx - 4}] -4 [expr {$cx + 4}] [expr {$array_top - $pitch_y + $channel + $unit - 2}]
+    }
+}
+set right [expr {$x0 + ($columns - 1) * $pitch_x + $unit + 1.2}]
+set px [dict get $bus_x OUTP]
+set nx [dict get $bus_x OUTN]
+rect m6 [expr {$px - 2}] [expr {$array_top + 3}] $right [expr {$array_top + 7}]
+stack $px [expr {$array_top + 5}]
+rect m6 [expr {$nx - 2}] -4 $right 0
+stack $nx -2
+
+# Place the bank switches below the array
+# One NMOS a bit and a side, 3 um a unit, its fingers scaled with the bit's units.
+set sx [expr {[dict get $bus_x OUTN] + 8}]
+set sy -12.0
+foreach bit {0 1 2 3} {
+    set fingers [expr {1 << $bit}]
+    foreach side {P N} {
+        set t [mos cap_array sg13_lv_nmos $sx $sy w 3 l 0.13 nf $fingers]
+        lassign [dict get $t drain] dl dy dr
+        lassign [dict get $t source] sl ssy sr
+        lassign [dict get $t gate] gx gy
+        set bx [dict get $bus_x X$side$bit]
+        set vx [dict get $bus_x VSS]
+        rect via3 [expr {$dl}] [expr {$dy - 0.15}] [expr {$dl + 0.3}] [expr {$dy + 0.15}]
+        rect m4 [expr {$bx - 0.5}] [expr {$dy - 0.15}] [expr {$dl + 0.3}] [expr {$dy + 0.15}]
+        rect via3 [expr {$bx - 0.5}] [expr {$dy - 0.15}] [expr {$bx + 0.5}] [expr {$dy + 0.15}]
+        rect via3 [expr {$sl}] [expr {$ssy - 0.15}] [expr {$sl + 0.3}] [expr {$ssy + 0.15}]
+        rect m4 [expr {$vx - 0.5}] [expr {$ssy - 0.15}] [expr {$sl + 0.3}] [expr {$ssy + 0.15}]
+        rect via3 [expr {$vx - 0.5}] [expr {$ssy - 0.15}] [expr {$vx + 0.5}] [expr {$ssy + 0.15}]
+        set gate_x($side$bit) [list $gx $gy]
+        set sy [expr {$sy - 5.0}]
+    }
+}
+
+# Run the gate lines B0 to B3 beside the switches on metal3
+foreach bit {0 1 2 3} {
+    lassign $gate_x(P$bit) gxp gyp
+    lassign $gate_x(N$bit) gxn gyn
+    set lx [expr {$sx - 3.0}]
+    rect m3 [expr {$lx - 0.15}] [expr {$gyp - 0.15}] [expr {$gxp + 0.1}] [expr {$gyp + 0.15}]
+    rect m3 [expr {$lx - 0.15}] [expr {$gyn - 0.15}] [expr {$gxn + 0.1}] [expr {$gyn + 0.15}]
+    pin m3 [expr {$lx - 0.15}] [expr {$gyn - 0.15}] [expr {$lx + 0.15}] [expr {$gyp + 0.15}] B$bit
+}
+
+# Tie the substrate beside the switches to VSS
+set tx [expr {$sx - 5.5}]
+set vx [dict get $bus_x VSS]
+rect ptap [expr {$tx - 0.5}] [expr {$sy + 2}] [expr {$tx + 0.5}] -8
+rect ptapc [expr {$tx - 0.25}] [expr {$sy + 2.25}] [expr {$tx + 0.25}] -8.25
+rect via1 [expr {$tx - 0.25}] [expr {$sy + 2.25}] [expr {$tx + 0.25}] [expr {$sy + 2.75}]
+rect via2 [expr {$tx - 0.25}] [expr {$sy + 2.25}] [expr {$tx + 0.25}] [expr {$sy + 2.75}]
+rect via3 [expr {$tx - 0.25}] [expr {$sy + 2.25}] [expr {$tx + 0.25}] [expr {$sy + 2.75}]
+rect m4 [expr {$vx - 0.5}] [expr {$sy + 2.0}] [expr {$tx + 0.25}] [expr {$sy + 3.0}]
+rect via3 [expr {$vx - 0.5}] [expr {$sy + 2.0}] [expr {$vx + 0.5}] [expr {$sy + 3.0}]
+
+# Label the ports
+pin m6 [expr {$right - 4}] [expr {$array_top + 3}] $right [expr {$array_top + 7}] OUTP
+pin m6 [expr {$right - 4}] -4 $right 0 OUTN
+set vx [dict get $bus_x VSS]
+pin m3 [expr {$vx - 0.6}] $bus_bottom [expr {$vx + 0.6}] [expr {$bus_bottom + 2}] VSS
+
+select top cell
+say "step 1: cap_array [box width] x [box height] um"
+cellname filepath cap_array $out
+writeall force cap_array
+gds write $out/cap_array.gds
+if {$stop < 2} {
+    quit -noprompt
+}
