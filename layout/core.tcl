@@ -61,10 +61,10 @@ proc terminals {cell} {
     set pads {}
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "via1" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        if {$layer ni {via1 polycont} || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
         set x1 [expr {$x1 * 0.005}]; set x2 [expr {$x2 * 0.005}]
         set y1 [expr {$y1 * 0.005}]; set y2 [expr {$y2 * 0.005}]
-        if {$y2 - $y1 > 0.5} {
+        if {$layer eq "via1"} {
             lappend strips [list $x1 $x2 $y1 $y2]
         } else {
             lappend pads [list $x1 $y1 $x2 $y2]
@@ -95,22 +95,25 @@ proc terminals {cell} {
 }
 
 # Place a MOS and strap it on metal3
-# Drains are the even contact columns, sources the odd ones. The straps run at
-# a quarter of the column height from its middle, the gate bar over the top pads.
+# Drains are the even contact columns, strapped across their middle. Sources are
+# the odd ones, carried below the device on metal2 and strapped there, so that
+# narrow devices fit. The gate bar sits above the pads, clear of the columns.
 proc mos {parent gencell x y args} {
-    set cell [generate $gencell {*}$args topc 1 botc 0 conn_gates 1]
+    set cell [generate $gencell {*}$args topc 1 botc 0 conn_gates 1 viagate 0]
     lassign [terminals $cell] xs ylo yhi padx1 padlo padx2 padhi
     load $parent -silent
     place $cell $x $y
-    set mid [expr {$y + ($ylo + $yhi) / 2}]
-    set quarter [expr {max(0.35, ($yhi - $ylo) / 4)}]
-    set dy [expr {$mid + $quarter}]
-    set sy [expr {$mid - $quarter}]
+    set dy [expr {$y + ($ylo + $yhi) / 2}]
+    set sy [expr {$y + $ylo - 0.5}]
     set i 0
     foreach cx $xs {
         set cx [expr {$x + $cx}]
-        set cy [expr {$i % 2 ? $sy : $dy}]
-        rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.15}] [expr {$cx + 0.1}] [expr {$cy + 0.15}]
+        if {$i % 2} {
+            rect m2 [expr {$cx - 0.1}] [expr {$sy - 0.15}] [expr {$cx + 0.1}] [expr {$y + $ylo + 0.05}]
+            rect via2 [expr {$cx - 0.1}] [expr {$sy - 0.15}] [expr {$cx + 0.1}] [expr {$sy + 0.15}]
+        } else {
+            rect via2 [expr {$cx - 0.1}] [expr {$dy - 0.15}] [expr {$cx + 0.1}] [expr {$dy + 0.15}]
+        }
         incr i
     }
     set left [expr {$x + [lindex $xs 0] - 0.1}]
@@ -121,13 +124,18 @@ proc mos {parent gencell x y args} {
     set sright [expr {max($sright, $sleft + 0.6)}]
     rect m3 $left [expr {$dy - 0.15}] $right [expr {$dy + 0.15}]
     rect m3 $sleft [expr {$sy - 0.15}] $sright [expr {$sy + 0.15}]
-    set gy1 [expr {$y + $padlo}]; set gy2 [expr {$y + $padhi}]
-    rect m2 [expr {$x + $padx1 - 0.4}] $gy1 [expr {$x + $padx2}] $gy2
-    set gx [expr {$x + $padx1}]
+    set gy1 [expr {$y + $padhi + 0.25}]; set gy2 [expr {$y + $padhi + 0.55}]
+    set gr [expr {$x + $padx2}]
+    set gx [expr {$gr - 0.9}]
+    rect m1 [expr {$gr - 0.35}] [expr {$y + $padlo}] $gr [expr {$gy2 + 0.05}]
+    rect via1 [expr {$gr - 0.3}] $gy1 $gr $gy2
+    rect m2 [expr {$gx - 0.05}] $gy1 $gr $gy2
     rect via2 $gx $gy1 [expr {$gx + 0.2}] $gy2
+    set gy [expr {($gy1 + $gy2) / 2}]
     return [dict create drain [list $left $dy $right] source [list $sleft $sy $sright] \
-        gate [list [expr {$gx + 0.1}] [expr {($gy1 + $gy2) / 2}]] \
-        box [list [expr {$x - 1}] [expr {$y + $ylo - 1}] [expr {$x + 1}] [expr {$y + $padhi + 0.5}]]]
+        gate [list [expr {$gx + 0.1}] $gy] gy1 $gy1 gy2 $gy2 gx $gx \
+        bottom [expr {$sy - 0.3}] top [expr {$gy2}] \
+        xl [expr {$x + [lindex $xs 0] - 1.0}] xr [expr {$x + [lindex $xs end] + 1.0}]]
 }
 
 # Stack vias between metal3 and metal6 at one point
@@ -320,5 +328,223 @@ cellname filepath cap_array $out
 writeall force cap_array
 gds write $out/cap_array.gds
 if {$stop < 2} {
+    quit -noprompt
+}
+
+# Row router
+# Each terminal is a point on metal3 with a side, up or down. A metal4 stub
+# runs from it to its net's metal5 track in the channel on that side, and every
+# track runs left to its net's metal4 bus line. Up stubs take the lower tracks
+# and down stubs the upper ones, so that stubs from two rows never meet.
+proc terminal {net x y side} {
+    global terminals
+    lappend terminals [list $net $x $y $side]
+}
+
+# Climb from metal1 to a metal3 terminal
+proc climb {x y net side} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
+    rect via2 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
+    rect m3 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 1.35}] [expr {$y + 0.15}]
+    terminal $net [expr {$x + 1.2}] $y $side
+}
+
+# Place one row of devices and record its terminals
+# A device is {gencell w l nf drain gate source}; w is one finger's width.
+proc row {cell y devices tap {shift 0}} {
+    global x_devices
+    set x [expr {$x_devices + $shift}]
+    set bottom 1e9; set top -1e9
+    foreach device $devices {
+        lassign $device gencell w l nf drain gate source
+        set half [expr {$nf * ($l + 0.38) / 2 + 0.6}]
+        set x [expr {$x + $half}]
+        set t [mos $cell $gencell $x $y w $w l $l nf $nf]
+        lassign [dict get $t drain] dl dy dr
+        lassign [dict get $t source] sl sy sr
+        terminal $drain [expr {$dl + 0.15}] $dy up
+        terminal $source [expr {$sr - 0.15}] $sy down
+        set gx [dict get $t gx]
+        rect m3 [expr {$gx - 0.6}] [dict get $t gy1] [expr {$gx + 0.2}] [dict get $t gy2]
+        rect m3 [expr {$gx - 0.6}] [expr {[dict get $t gy1] - 0.05}] [expr {$gx - 0.3}] [expr {[dict get $t gy2] + 0.05}]
+        terminal $gate [expr {$gx - 0.45}] [expr {([dict get $t gy1] + [dict get $t gy2]) / 2}] up
+        set bottom [expr {min($bottom, [dict get $t bottom])}]
+        set top [expr {max($top, [dict get $t top])}]
+        set x [expr {$x + $half + 1.2}]
+    }
+
+    # Tie the body along the row's bottom edge
+    set ty [expr {$bottom - 1.2}]
+    if {$tap eq "VSS"} {
+        rect ptap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
+        rect ptapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
+    } else {
+        rect ntap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
+        rect ntapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
+        rect nwell [expr {$x_devices - 1.5}] [expr {$ty - 1.4}] [expr {$x + 1.0}] [expr {$top + 1.0}]
+    }
+    climb $x_devices $ty $tap down
+    return [list [expr {$ty - 0.6}] $top $x]
+}
+
+# Draw the channels between rows
+proc channels {edges bus_x} {
+    global terminals
+    set result {}
+    for {set c 0} {$c < [llength $edges] - 1} {incr c} {
+        set low [lindex $edges $c 1]
+        set high [lindex $edges [expr {$c + 1}] 0]
+        set ups {}; set downs {}
+        foreach t $terminals {
+            lassign $t net x y side
+            if {$side eq "up" && $y < $low + 0.5 && $y > [lindex $edges $c 0]} {lappend ups $t}
+            if {$side eq "down" && $y > $high - 0.5 && $y < [lindex $edges [expr {$c + 1}] 1]} {lappend downs $t}
+        }
+        set up_nets [lsort -unique [lmap t $ups {lindex $t 0}]]
+        set down_nets [lsort -unique [lmap t $downs {lindex $t 0}]]
+        set order {}
+        foreach net $up_nets {if {$net ni $down_nets} {lappend order $net}}
+        foreach net $up_nets {if {$net in $down_nets} {lappend order $net}}
+        foreach net $down_nets {if {$net ni $up_nets} {lappend order $net}}
+        set k 0
+        foreach net $order {
+            set track($net) [expr {$low + 1.2 + 1.4 * $k}]
+            incr k
+        }
+        if {$high < $low + 1.2 + 1.4 * $k} {
+            error "channel $c holds $k tracks in [expr {$high - $low}] um"
+        }
+        foreach t [concat $ups $downs] {
+            lassign $t net x y side
+            set ty $track($net)
+            rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect m4 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
+            rect via4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+            if {![info exists reach($net)] || $x > $reach($net)} {set reach($net) $x}
+        }
+        foreach net $order {
+            set bx [dict get $bus_x $net]
+            set ty $track($net)
+            rect m5 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$reach($net) + 0.3}] [expr {$ty + 0.3}]
+            rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
+        }
+        array unset track
+        array unset reach
+        lappend result [list $c $order]
+    }
+    return $result
+}
+
+# Draw the gm cell with its common-mode amplifier
+say "step 2: gm cell"
+load gm_cell -silent
+set terminals {}
+set nets {VSS IBIAS VPB S1 S2 SA SB INP INN DN DP VCM CMC OUTP OUTN VNC VPC YN YP VDD}
+set bus_x {}
+set i 0
+foreach net $nets {
+    dict set bus_x $net [expr {1.0 + 1.6 * $i}]
+    incr i
+}
+set x_devices [expr {1.0 + 1.6 * [llength $nets] + 3.0}]
+
+# Rows from the bottom
+# Tails and bias, input pair with dummies and the CMFB sense pairs, NMOS
+# cascodes, PMOS cascodes, PMOS loads. Dummies repeat their neighbour with
+# every terminal on the rail.
+set rows {
+    VSS {
+        {sg13_lv_nmos 2 2 2 VSS VSS VSS}
+        {sg13_lv_nmos 2 2 1 VPB IBIAS VSS}
+        {sg13_lv_nmos 2 2 8 S1 IBIAS VSS}
+        {sg13_lv_nmos 2 2 8 S2 IBIAS VSS}
+        {sg13_lv_nmos 2 2 2 SA IBIAS VSS}
+        {sg13_lv_nmos 2 2 2 SB IBIAS VSS}
+        {sg13_lv_nmos 2 2 2 VSS VSS VSS}
+    }
+    VSS {
+        {sg13_lv_nmos 5.7 2 1 VSS VSS VSS}
+        {sg13_lv_nmos 5.7 2 1 DN INP S1}
+        {sg13_lv_nmos 5.7 2 1 DP INN S2}
+        {sg13_lv_nmos 5.7 2 1 VSS VSS VSS}
+        {sg13_lv_nmos 1 4 1 VDD OUTP SA}
+        {sg13_lv_nmos 1 4 1 CMC VCM SA}
+        {sg13_lv_nmos 1 4 1 CMC VCM SB}
+        {sg13_lv_nmos 1 4 1 VDD OUTN SB}
+    }
+    VSS {
+        {sg13_lv_nmos 4 0.5 4 OUTN VNC DN}
+        {sg13_lv_nmos 4 0.5 4 OUTP VNC DP}
+    }
+    VDD {
+        {sg13_lv_pmos 8 0.5 4 OUTN VPC YN}
+        {sg13_lv_pmos 8 0.5 4 OUTP VPC YP}
+    }
+    VDD {
+        {sg13_lv_pmos 8 4 1 VPB VPB VDD}
+        {sg13_lv_pmos 8 4 5 YN VPB VDD}
+        {sg13_lv_pmos 8 4 2 YN CMC VDD}
+        {sg13_lv_pmos 8 4 2 YP CMC VDD}
+        {sg13_lv_pmos 8 4 5 YP VPB VDD}
+        {sg13_lv_pmos 7.5 4 2 CMC CMC VDD}
+    }
+}
+set edges {{-100 0}}
+set y 0
+set width 0
+foreach {tap devices} $rows {
+    set height 0
+    foreach device $devices {
+        set height [expr {max($height, [lindex $device 1])}]
+    }
+    set y [expr {$y + 22.0 + $height / 2}]
+    set edge [row gm_cell $y $devices $tap [expr {[llength $edges] % 2 ? 0 : 1.7}]]
+    lappend edges $edge
+    set y [expr {[lindex $edge 1]}]
+    set width [expr {max($width, [lindex $edge 2])}]
+    say "step 2: row of [llength $devices] devices placed"
+}
+lappend edges [list [expr {$y + 20.0}] [expr {$y + 100}]]
+
+# Place the degeneration resistor right of the rows
+# Its two ends sit at the bottom of the snake, level with the input pair.
+set resistor [generate rsil w 1.0 l 38 nx 24 snake 1 bar 0 guard 0]
+load gm_cell -silent
+set pair [lindex $edges 2]
+set rx [expr {$width + 18.0}]
+set ry [expr {[lindex $pair 0] + 21.0}]
+place $resistor $rx $ry
+foreach {end net} {-1 S1 1 S2} {
+    set px [expr {$rx + $end * 13.57}]
+    set py [expr {$ry - 19.025}]
+    rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+    rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
+    terminal $net [expr {$px + 0.6}] $py down
+}
+set width [expr {$rx + 15.0}]
+say "step 2: rsil of 24 segments of 38 um placed"
+
+# Wire the channels and the bus lines
+foreach channel [channels $edges $bus_x] {
+    say "step 2: channel [lindex $channel 0] holds [llength [lindex $channel 1]] tracks"
+}
+set top_y [lindex $edges end 0]
+foreach net $nets {
+    set bx [dict get $bus_x $net]
+    rect m4 [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] $top_y
+    box values [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] 1
+    label $net FreeSans 0.5 0 0 0 c m4
+    if {$net in {INP INN OUTP OUTN CMC IBIAS VPC VNC VCM VDD VSS}} {
+        port make
+    }
+}
+
+select top cell
+say "step 2: gm_cell [box width] x [box height] um"
+cellname filepath gm_cell $out
+writeall force gm_cell
+gds write $out/gm_cell.gds
+if {$stop < 3} {
     quit -noprompt
 }

@@ -1,0 +1,17 @@
+# Extraction of one drawn cell
+
+set cell $env(LAYOUT_CELL)
+set out $env(LAYOUT_OUT)
+cd $out
+gds read $cell.gds
+load $cell
+select top cell
+
+# Extract devices and capacitance to substrate
+puts "extract: $cell"
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+ext2spice cthresh 0
+ext2spice -o $cell.pex.spice
+quit -noprompt
