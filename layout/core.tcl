@@ -548,3 +548,64 @@ gds write $out/gm_cell.gds
 if {$stop < 3} {
     quit -noprompt
 }
+
+# Assemble the integrator
+# The gm cell sits below the array. OUTP, OUTN and VSS jog from the array's
+# metal3 bus lines to the gm cell's metal4 bus lines, each at its own height,
+# so that no jog crosses a line of another net.
+say "step 3: integrator"
+load integrator -silent
+set gm_top [lindex $edges end 0]
+set gm_y [expr {-56.0 - 16.0 - $gm_top}]
+place cap_array 0 0
+place gm_cell 0 $gm_y
+set gm_bus $bus_x
+set array_bus {VSS 28.0 OUTP 31.0 OUTN 34.0}
+set jog 0
+foreach net {VSS OUTP OUTN} {
+    set ax [dict get $array_bus $net]
+    set gx [dict get $gm_bus $net]
+    set jy [expr {-58.0 - 3.0 * $jog}]
+    rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] -55.0
+    rect m3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$ax + 0.6}] [expr {$jy + 0.3}]
+    rect m4 [expr {$gx - 0.3}] [expr {$gm_y + $gm_top - 1.0}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
+    rect via3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
+    incr jog
+}
+
+# Label the ports on the subcells' metal
+foreach net {INP INN CMC IBIAS VPC VNC VCM VDD VSS OUTP OUTN} {
+    set gx [dict get $gm_bus $net]
+    pin m4 [expr {$gx - 0.3}] $gm_y [expr {$gx + 0.3}] [expr {$gm_y + 1.0}] $net
+}
+foreach bit {0 1 2 3} {
+    lassign $gate_x(P$bit) gxp gyp
+    set lx [expr {$sx - 3.0}]
+    pin m3 [expr {$lx - 0.15}] [expr {$gyp - 0.15}] [expr {$lx + 0.15}] [expr {$gyp + 0.15}] B$bit
+}
+
+select top cell
+say "step 3: integrator [box width] x [box height] um"
+cellname filepath integrator $out
+writeall force integrator
+gds write $out/integrator.gds
+
+# Place the three integrators side by side in one orientation
+# Master node 1, master node 2, then the first slave. Their ports are not
+# joined yet.
+say "step 3: core"
+load core -silent
+set pitch [expr {[box width] + 20.0}]
+set i 0
+foreach name {master1 master2 slave} {
+    place integrator [expr {$i * $pitch}] 0
+    incr i
+}
+select top cell
+say "step 3: core [box width] x [box height] um"
+cellname filepath core $out
+writeall force core
+gds write $out/core.gds
+say "done"
+quit -noprompt
+
