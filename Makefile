@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test unit signoff pending clean layout
+.PHONY: all rtl sim test unit signoff pending clean layout layout-check
 
 all: rtl
 
@@ -42,6 +42,14 @@ LAYOUT_BUILD := build/layout
 layout:
 	mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+
+# Check each drawn cell in KLayout, then extract the integrator and compare it
+layout-check: layout
+	@for cell in cap_array gm_cell integrator core; do \
+		layout/drc.sh $(LAYOUT_BUILD)/$$cell.gds $$cell || exit 1; \
+	done
+	LAYOUT_CELL=integrator LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_BUILD)/extract.log 2>&1
+	layout/lvs.sh
 
 pending:
 	@echo "Open items (signoff/pending):"

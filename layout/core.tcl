@@ -401,15 +401,12 @@ proc channels {edges bus_x} {
             if {$side eq "up" && $y < $low + 0.5 && $y > [lindex $edges $c 0]} {lappend ups $t}
             if {$side eq "down" && $y > $high - 0.5 && $y < [lindex $edges [expr {$c + 1}] 1]} {lappend downs $t}
         }
-        set up_nets [lsort -unique [lmap t $ups {lindex $t 0}]]
-        set down_nets [lsort -unique [lmap t $downs {lindex $t 0}]]
         set order {}
-        foreach net $up_nets {if {$net ni $down_nets} {lappend order $net}}
-        foreach net $up_nets {if {$net in $down_nets} {lappend order $net}}
-        foreach net $down_nets {if {$net ni $up_nets} {lappend order $net}}
+        foreach net [lsort -unique [lmap t $ups {lindex $t 0}]] {lappend order $net/up}
+        foreach net [lsort -unique [lmap t $downs {lindex $t 0}]] {lappend order $net/down}
         set k 0
-        foreach net $order {
-            set track($net) [expr {$low + 1.2 + 1.4 * $k}]
+        foreach key $order {
+            set track($key) [expr {$low + 1.2 + 1.4 * $k}]
             incr k
         }
         if {$high < $low + 1.2 + 1.4 * $k} {
@@ -417,16 +414,17 @@ proc channels {edges bus_x} {
         }
         foreach t [concat $ups $downs] {
             lassign $t net x y side
-            set ty $track($net)
+            set key $net/$side
+            set ty $track($key)
             rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
             rect m4 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
             rect via4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
-            if {![info exists reach($net)] || $x > $reach($net)} {set reach($net) $x}
+            if {![info exists reach($key)] || $x > $reach($key)} {set reach($key) $x}
         }
-        foreach net $order {
-            set bx [dict get $bus_x $net]
-            set ty $track($net)
-            rect m5 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$reach($net) + 0.3}] [expr {$ty + 0.3}]
+        foreach key $order {
+            set bx [dict get $bus_x [lindex [split $key /] 0]]
+            set ty $track($key)
+            rect m5 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$reach($key) + 0.3}] [expr {$ty + 0.3}]
             rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
         }
         array unset track
@@ -498,7 +496,7 @@ foreach {tap devices} $rows {
     foreach device $devices {
         set height [expr {max($height, [lindex $device 1])}]
     }
-    set y [expr {$y + 22.0 + $height / 2}]
+    set y [expr {$y + 26.0 + $height / 2}]
     set edge [row gm_cell $y $devices $tap [expr {[llength $edges] % 2 ? 0 : 1.7}]]
     lappend edges $edge
     set y [expr {[lindex $edge 1]}]
@@ -606,6 +604,14 @@ say "step 3: core [box width] x [box height] um"
 cellname filepath core $out
 writeall force core
 gds write $out/core.gds
+
+# Write every cell, the generated ones included
+foreach cell [cellname list allcells] {
+    if {$cell ne "scratch" && ![string match (* $cell]} {
+        cellname filepath $cell $out
+    }
+}
+writeall force
 say "done"
 quit -noprompt
 

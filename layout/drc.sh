@@ -10,11 +10,16 @@ python=${PYTHON_EXE:-python3}
 
 # Run the kit's deck on one thread
 echo "drc: $cell from $gds"
+test -f "$gds"
 rm -rf "$run"
 mkdir -p "$run"
 "$python" "$deck" --path="$gds" --topcell="$cell" --run_dir="$run" --mp=1 --no_density --run_mode=deep > "$run/drc.log" 2>&1 || true
 
 # Count the markers per rule
+if ! ls "$run"/*.lyrdb > /dev/null 2>&1; then
+    echo "drc: $cell no report, see $run/drc.log"
+    exit 1
+fi
 "$python" - "$run" "$cell" <<'PY'
 import glob, sys
 import klayout.rdb as rdb

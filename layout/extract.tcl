@@ -2,8 +2,8 @@
 
 set cell $env(LAYOUT_CELL)
 set out $env(LAYOUT_OUT)
+# Read the .mag, which keeps the resistor type that a GDS read back loses
 cd $out
-gds read $cell.gds
 load $cell
 select top cell
 
@@ -12,6 +12,8 @@ puts "extract: $cell"
 extract all
 ext2spice lvs
 ext2spice -o $cell.lvs.spice
-ext2spice cthresh 0
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0.01
 ext2spice -o $cell.pex.spice
 quit -noprompt

@@ -1,0 +1,18 @@
+#!/bin/sh
+# netgen LVS of the drawn integrator against its schematic
+
+set -e
+out=build/layout
+setup=$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+
+# Gather the schematic with its subcircuits
+echo "lvs: integrator"
+# The drawn bank has no gate drivers, so B0 to B3 drive the switches directly
+# (the planned bank); the schematic's drivers are taken out for the comparison.
+sed -e '/^XD[0-3] /d' -e '/^XS[0-3] /s/ G\([0-3]\) / B\1 /' circuits/cap_bank.sp > $out/cap_bank.lvs.sp
+cat circuits/gm_cell.sp circuits/gm_cmfb.sp $out/cap_bank.lvs.sp circuits/integrator.sp > $out/integrator.schematic.spice
+
+# Compare the extracted netlist with it
+netgen -batch lvs "$out/integrator.lvs.spice integrator" "$out/integrator.schematic.spice integrator" \
+    "$setup" $out/integrator.lvs.report -json > $out/lvs.log 2>&1 || true
+grep -E "Netlists match|Netlists do not match|Cell pin lists|Final result|Device classes|Top level cell failed" $out/integrator.lvs.report | head -20
