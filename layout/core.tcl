@@ -506,21 +506,31 @@ foreach {tap devices} $rows {
 lappend edges [list [expr {$y + 20.0}] [expr {$y + 100}]]
 
 # Place the degeneration resistor right of the rows
-# Its two ends sit at the bottom of the snake, level with the input pair.
-set resistor [generate rsil w 1.0 l 38 nx 24 snake 1 bar 0 guard 0]
+# Magic extracts its own snake rsil with both ends on one node, so the 912 um
+# are 24 straight segments of 38 um joined in series by Metal2 jumpers. The two
+# ends sit at the bottom, level with the input pair.
+set segment [generate rsil w 1.0 l 38 bar 0 guard 0]
 load gm_cell -silent
 set pair [lindex $edges 2]
-set rx [expr {$width + 18.0}]
+set rx [expr {$width + 6.0}]
 set ry [expr {[lindex $pair 0] + 21.0}]
-place $resistor $rx $ry
-foreach {end net} {-1 S1 1 S2} {
-    set px [expr {$rx + $end * 13.57}]
-    set py [expr {$ry - 19.025}]
+set rpitch 2.5
+for {set i 0} {$i < 24} {incr i} {
+    place $segment [expr {$rx + $i * $rpitch}] $ry
+}
+for {set i 0} {$i < 23} {incr i} {
+    set py [expr {$ry + ($i % 2 ? -19.2 : 19.2)}]
+    set px [expr {$rx + $i * $rpitch}]
+    rect m2 [expr {$px - 0.43}] [expr {$py - 0.1}] [expr {$px + $rpitch + 0.43}] [expr {$py + 0.1}]
+}
+foreach {i net} {0 S1 23 S2} {
+    set px [expr {$rx + $i * $rpitch}]
+    set py [expr {$ry - 19.2}]
     rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
     rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
     terminal $net [expr {$px + 0.6}] $py down
 }
-set width [expr {$rx + 15.0}]
+set width [expr {$rx + 24 * $rpitch}]
 say "step 2: rsil of 24 segments of 38 um placed"
 
 # Wire the channels and the bus lines

@@ -7,7 +7,7 @@
 | Cell | Contents | Size (um) |
 |---|---|---|
 | cap_array | floating pair, floor and 4-bit bank as unit cap_cmim cells, one NMOS switch a bit and a side | 276.56 x 249.85 |
-| gm_cell | gm cell rows, rsil degeneration, CMFB amplifier | 156.63 x 181.475 |
+| gm_cell | gm cell rows, rsil degeneration, CMFB amplifier | 188.56 x 181.475 |
 | integrator | cap_array above gm_cell, OUTP, OUTN and VSS joined | 279.26 x 447.325 |
 | core | three integrators side by side in one orientation | 877.78 x 447.325 |
 
@@ -36,7 +36,7 @@ The switches are one sg13_lv_nmos a bit and a side, w 3 um a finger and one fing
 
 ## Gm cell
 
-Five rows from the bottom: tails and the local bias device with the CMFB tails, the input pair with a dummy at each end and the CMFB sense pairs, the NMOS cascodes, the PMOS cascodes, and the PMOS loads with the CMFB diode. Each row has its body tie (ptap, or ntap in one NWell) along its lower edge. The rsil is a snake of 24 segments of 38 um, w 1 um, `bar 0`, right of the rows.
+Five rows from the bottom: tails and the local bias device with the CMFB tails, the input pair with a dummy at each end and the CMFB sense pairs, the NMOS cascodes, the PMOS cascodes, and the PMOS loads with the CMFB diode. Each row has its body tie (ptap, or ntap in one NWell) along its lower edge. The rsil is 24 straight segments of 38 um, w 1 um, `bar 0`, right of the rows, joined in series by Metal2 jumpers.
 
 Each device is strapped on Metal3 by `mos`: drains across the middle of the contact columns, sources carried down on Metal2 and strapped below the device, the gate through a Metal1 riser above the pads. A Metal4 stub takes each terminal to its net's Metal5 track in the channel above or below its row, and every track ends on its net's Metal4 bus line at the left. Up stubs use the lower tracks of a channel and down stubs the upper ones, so that stubs from two rows cannot meet.
 
@@ -53,14 +53,14 @@ DRC, each with `layout/drc.sh build/layout/CELL.gds CELL` after `make layout`:
 | 2 gm_cell | 2 (M4.b, V4.b) | two stubs of different rows at one x | 0 |
 | 3 integrator, core | 0 | | 0 |
 
-LVS of the integrator (netgen, `layout/lvs.sh`) fails. The nets match in number (32 and 32) and every port but VSS pairs up; netgen pairs VSS wrongly once the two graphs differ. Two differences remain.
+LVS of the integrator (netgen, `layout/lvs.sh`): the circuits match uniquely, 42 devices and 32 nets on each side, every port paired, with property errors. For the comparison `lvs.sh` takes the bank's gate drivers out of the schematic and connects B0 to B3 to the switch gates, as the bank will be, and drops the extracted dummies (every pin on VSS), as signoff's LVS does.
 
-| Difference | Cause | What to do |
-|---|---|---|
-| rsil extracted as R1 to R1, l 1834 um | Magic extracts its own snake rsil wrongly | draw 24 straight rsil segments and join them in series with wires |
-| one extra sg13_lv_nmos, every terminal on VSS | the pair and tail dummies merged in parallel; netgen does not drop them | drop shorted dummies in the LVS setup, as signoff does |
+| Property error | Cause |
+|---|---|
+| bank switches, w 6, 12, 24 um against 3 um | netgen does not evaluate `m={units}` in cap_bank_switch, so it compares one finger with the merged bit |
+| floating pair and floor, no area in the schematic | netgen does not evaluate the `{sqrt(...)}` sizes in integrator.sp; the drawn areas equal the schematic's (2 x 0.95 pF and 2 x 0.75 pF a side) |
 
-For the comparison `lvs.sh` takes the bank's gate drivers out of the schematic and connects B0 to B3 to the switch gates, as the bank will be.
+Both are in how netgen reads the schematic, not in the layout. signoff's own LVS is still to be run once the core is listed with its layout.
 
 Capacitance-only extraction of the integrator (Magic, flat, `layout/extract.tcl`): 300 fF of wiring on OUTP and 306 fF on OUTN, 74 fF of it between them, against the schematic's 30 fF a side. Most of it is the TopMetal1 combs and the long bus lines of this first cut.
 
@@ -75,6 +75,7 @@ Capacitance-only extraction of the integrator (Magic, flat, `layout/extract.tcl`
 
 ## Hazards
 
+- Magic extracted its own snake rsil (24 segments, `snake 1`) as one device with both ends on one node and l 1834 um. Straight segments joined by wires extract correctly, and netgen merges them in series.
 - A GDS that Magic writes and reads back loses the rsil: its extraction then has no resistor. Extract from the .mag.
 - The generator's gate via (`viagate`) breaks M2.b for l of 0.5 um and above. `mos` turns it off and draws its own via above the pads.
 - `magic::gencell` places an instance in the current cell. The script generates in a scratch cell, deletes the instance and places the cell with `getcell`.
