@@ -617,7 +617,7 @@ gds write $out/core.gds
 
 # Write every cell, the generated ones included
 foreach cell [cellname list allcells] {
-    if {$cell ne "scratch" && ![string match (* $cell]} {
+    if {![string match (* $cell]} {
         cellname filepath $cell $out
     }
 }
