@@ -41,12 +41,9 @@ proc generate {gencell args} {
 }
 
 # Place a cell with its origin at x y
-proc place {cell x y {name ""}} {
+proc place {cell x y} {
     box values $x $y $x $y
     getcell $cell child 0 0
-    if {$name ne ""} {
-        identify $name
-    }
 }
 
 # Read the contact columns and gate pads of a generated MOS
@@ -134,15 +131,12 @@ proc mos {parent gencell x y args} {
     set gy [expr {($gy1 + $gy2) / 2}]
     return [dict create drain [list $left $dy $right] source [list $sleft $sy $sright] \
         gate [list [expr {$gx + 0.1}] $gy] gy1 $gy1 gy2 $gy2 gx $gx \
-        bottom [expr {$sy - 0.3}] top [expr {$gy2}] \
-        xl [expr {$x + [lindex $xs 0] - 1.0}] xr [expr {$x + [lindex $xs end] + 1.0}]]
+        bottom [expr {$sy - 0.3}] top [expr {$gy2}]]
 }
 
 # Stack vias between metal3 and metal6 at one point
-proc stack {x y {top 6}} {
-    set vias {3 via3 4 via4 5 via5}
-    foreach {level via} $vias {
-        if {$level >= $top} break
+proc stack {x y} {
+    foreach via {via3 via4 via5} {
         set half [expr {$via eq "via5" ? 1.0 : 0.5}]
         rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -335,7 +329,8 @@ if {$stop < 2} {
 # Each terminal is a point on metal3 with a side, up or down. A metal4 stub
 # runs from it to its net's metal5 track in the channel on that side, and every
 # track runs left to its net's metal4 bus line. Up stubs take the lower tracks
-# and down stubs the upper ones, so that stubs from two rows never meet.
+# and down stubs the upper ones, a net used both ways getting one of each, so
+# that stubs from the two rows of a channel never meet.
 proc terminal {net x y side} {
     global terminals
     lappend terminals [list $net $x $y $side]
@@ -352,9 +347,9 @@ proc climb {x y net side} {
 
 # Place one row of devices and record its terminals
 # A device is {gencell w l nf drain gate source}; w is one finger's width.
-proc row {cell y devices tap {shift 0}} {
+proc row {cell y devices tap} {
     global x_devices
-    set x [expr {$x_devices + $shift}]
+    set x $x_devices
     set bottom 1e9; set top -1e9
     foreach device $devices {
         lassign $device gencell w l nf drain gate source
@@ -497,7 +492,7 @@ foreach {tap devices} $rows {
         set height [expr {max($height, [lindex $device 1])}]
     }
     set y [expr {$y + 26.0 + $height / 2}]
-    set edge [row gm_cell $y $devices $tap [expr {[llength $edges] % 2 ? 0 : 1.7}]]
+    set edge [row gm_cell $y $devices $tap]
     lappend edges $edge
     set y [expr {[lindex $edge 1]}]
     set width [expr {max($width, [lindex $edge 2])}]
@@ -609,6 +604,7 @@ foreach name {master1 master2 slave} {
     place integrator [expr {$i * $pitch}] 0
     incr i
 }
+say "step 3: master1, master2 and slave placed at a pitch of $pitch um"
 select top cell
 say "step 3: core [box width] x [box height] um"
 cellname filepath core $out
