@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check
 
 all: rtl
 
@@ -51,6 +51,23 @@ signoff: python rtl
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BUILD := build/layout
+
+# Draw the core in Magic from the kit's generators
+layout:
+	mkdir -p $(LAYOUT_BUILD)
+	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+
+# Check each drawn cell in KLayout, then extract the integrator and compare it
+layout-check: layout
+	@for cell in cap_array gm_cell integrator core; do \
+		layout/drc.sh $(LAYOUT_BUILD)/$$cell.gds $$cell || exit 1; \
+	done
+	LAYOUT_CELL=integrator LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_BUILD)/extract.log 2>&1
+	layout/lvs.sh
 
 pending:
 	@echo "Open items (signoff/pending):"
