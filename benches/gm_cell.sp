@@ -79,12 +79,51 @@ CBP15 test s15p 1
 CBN15 test s15n 1
 
 .control
-save inp inn ap an lp ln p0 n0 p15 n15 vcm test vddu#branch
+save inp inn ap an lp ln p0 n0 p15 n15 vcm vnc vpc ibias test vddu#branch
 op
 echo "progress: operating point done"
 let unit_ua = -i(vddu)*1e6
 print unit_ua
 print v(vcm) v(ap) v(p0) v(p15)
+let bias_vnc = v(vnc)
+let bias_vpc = v(vpc)
+let bias_ibias = v(ibias)
+print bias_vnc bias_vpc bias_ibias
+
+* headroom of every signal-path device, Vds less Vdsat
+let h_pair = abs(@n.xa.xm1.nsg13_lv_nmos[vds]) - abs(@n.xa.xm1.nsg13_lv_nmos[vdss])
+let h_tail = abs(@n.xa.xm3.nsg13_lv_nmos[vds]) - abs(@n.xa.xm3.nsg13_lv_nmos[vdss])
+let h_ncasc = abs(@n.xa.xm13.nsg13_lv_nmos[vds]) - abs(@n.xa.xm13.nsg13_lv_nmos[vdss])
+let h_pcasc = abs(@n.xa.xm9.nsg13_lv_pmos[vds]) - abs(@n.xa.xm9.nsg13_lv_pmos[vdss])
+let h_load = abs(@n.xa.xm5.nsg13_lv_pmos[vds]) - abs(@n.xa.xm5.nsg13_lv_pmos[vdss])
+let h_cload = abs(@n.xa.xm7.nsg13_lv_pmos[vds]) - abs(@n.xa.xm7.nsg13_lv_pmos[vdss])
+print @n.xa.xm1.nsg13_lv_nmos[vds] @n.xa.xm1.nsg13_lv_nmos[vdss] @n.xa.xm3.nsg13_lv_nmos[vds] @n.xa.xm3.nsg13_lv_nmos[vdss]
+print @n.xa.xm13.nsg13_lv_nmos[vds] @n.xa.xm13.nsg13_lv_nmos[vdss] @n.xa.xm9.nsg13_lv_pmos[vds] @n.xa.xm9.nsg13_lv_pmos[vdss]
+print @n.xa.xm5.nsg13_lv_pmos[vds] @n.xa.xm5.nsg13_lv_pmos[vdss] @n.xa.xm7.nsg13_lv_pmos[vds] @n.xa.xm7.nsg13_lv_pmos[vdss]
+let headroom_pair_mv = 1000*h_pair
+let headroom_tail_mv = 1000*h_tail
+let headroom_ncasc_mv = 1000*h_ncasc
+let headroom_pcasc_mv = 1000*h_pcasc
+let headroom_load_mv = 1000*h_load
+let headroom_cload_mv = 1000*h_cload
+print headroom_pair_mv headroom_tail_mv headroom_ncasc_mv headroom_pcasc_mv headroom_load_mv headroom_cload_mv
+let headroom_mv = headroom_pair_mv
+if headroom_tail_mv < headroom_mv
+  let headroom_mv = headroom_tail_mv
+end
+if headroom_ncasc_mv < headroom_mv
+  let headroom_mv = headroom_ncasc_mv
+end
+if headroom_pcasc_mv < headroom_mv
+  let headroom_mv = headroom_pcasc_mv
+end
+if headroom_load_mv < headroom_mv
+  let headroom_mv = headroom_load_mv
+end
+if headroom_cload_mv < headroom_mv
+  let headroom_mv = headroom_cload_mv
+end
+print headroom_mv
 
 * gain and transconductance at 1 Hz
 ac lin 1 1 1

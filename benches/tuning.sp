@@ -88,8 +88,17 @@ XLFhigh lp_high ln_high vcm_high lcmc_high ibias_high vdd 0 gm_cmfb
 RLhigh lp_high ln_high 10k
 
 .control
+save all @n.xbhigh.xm8.nsg13_lv_nmos[vds] @n.xbhigh.xm8.nsg13_lv_nmos[vdss] @n.xbhigh.xm9.nsg13_lv_nmos[vds] @n.xbhigh.xm9.nsg13_lv_nmos[vdss]
 op
 echo "progress: operating point done"
+let bias_ibias_mid = v(ibias_mid)
+print bias_ibias_mid
+print v(ibias_low) v(ibias_mid) v(ibias_high) v(xbhigh.sv1) v(xbhigh.sv2) v(xblow.sv1) v(xblow.sv2) v(xbhigh.pn) v(xbhigh.pd)
+
+* input devices of the V to I at the top of the VTUNE range
+let vtoi_vtune_headroom_mv = 1000*(abs(@n.xbhigh.xm8.nsg13_lv_nmos[vds]) - abs(@n.xbhigh.xm8.nsg13_lv_nmos[vdss]))
+let vtoi_vmid_headroom_mv = 1000*(abs(@n.xbhigh.xm9.nsg13_lv_nmos[vds]) - abs(@n.xbhigh.xm9.nsg13_lv_nmos[vdss]))
+print vtoi_vtune_headroom_mv vtoi_vmid_headroom_mv
 ac lin 1 1 1
 
 * transconductance from the loaded and unloaded gains

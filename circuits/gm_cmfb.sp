@@ -13,6 +13,6 @@ XM5 SA IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2 ; 4 uA at nominal bias
 XM6 SB IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
 * control line diode
-XM7 CMC CMC VDD VDD sg13_lv_pmos w=15u l=4u ng=2 ; trimmed so the output common mode lands on VCM at balance
+XM7 CMC CMC VDD VDD sg13_lv_pmos w=45u l=4u ng=6 ; trimmed so the damped loop's node lands on VCM at tt, three times the old width with the loads
 
 .ends gm_cmfb
