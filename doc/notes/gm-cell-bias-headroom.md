@@ -39,3 +39,7 @@ Bench `gm_cell` and `tuning`, schematic, runs `build/bias/gm_<corner>` and `buil
 - Gm/Go is under 200 at ff_hot (196) and at the ff_hot 1.08 V crossing (142). The stack needs devices with a lower Vdsat or a folded cascode.
 - The CMFB loop gain is 5 to 13 dB against about 30 dB. Its crossover of 0.9 to 1.8 MHz with a loop gain near 4 means the node's common-mode resistance is near 100 kohm, not the cell's output resistance. Its source is not found yet. The weak loop leaves the outputs 20 to 30 mV off VCM at the hot corners, which costs headroom.
 - Kvco runs from 0.48 to 1.83 MHz/V because the slope follows rsil and the tails still come from IREF. Tails from a voltage across an rsil replica are not built.
+
+## CMFB gain attempt
+
+The loop splits into the CMFB amplifier, -12 dB from the sensed common mode to CMC, and the cells, +24 dB from CMC to the node (bench `gm_cell`, tt, schematic, a diagnostic run not kept). A fixed PMOS source carrying 3 of the 4 uA on CMC, with the diode a quarter as wide, raised the loop gain to 22 dB at tt. The phase margin then fell to 26 degrees at code 15 and 41 at code 0, because the CMC pole, set by the six control-load gates, came down to the node's pole. It was taken out. A higher gain needs a smaller gate load on CMC (shorter control loads, checked for flicker noise) or a CMFB amplifier with its own gain stage.
