@@ -12,7 +12,7 @@ You find these changes in the circuits.
 
 | Block | Change | Reason |
 |---|---|---|
-| tune_bias | VNC from a pair-finger follower on VCM over two tail fingers, then 15 kohm of rsil and a diode-connected cascode finger at four times the cascode's density, fed by a 2 uA tail-finger current | the pair's Vds follows its own Vgs and Vdsat |
+| tune_bias | VNC from a pair-finger follower on VCM over two tail fingers, then 20 kohm of rsil and a diode-connected cascode finger at four times the cascode's density, fed by a 2 uA tail-finger current | the pair's Vds follows its own Vgs and Vdsat |
 | tune_bias | VPC from a tail-finger sink, a diode-connected load-cascode finger at four times the cascode's density and 45 kohm of rsil to VDD | the loads keep their Vdsat at every corner |
 | tune_bias | the old 36 kohm drop now feeds VCM through an internal node | it holds VCM where the other blocks were set |
 | tune_bias | XM8 drains to VDD; the VMID side XM9 is folded through a PMOS mirror and subtracted from a fixed 14 uA | XM8 keeps 280 mV or more above Vdsat at VDD - 0.25 V |
@@ -27,17 +27,19 @@ Bench `gm_cell` and `tuning`, schematic, runs `build/bias/gm_<corner>` and `buil
 
 | Corner | gm_go | headroom_mv | CMFB gain dB | CMFB PM deg, codes 0 and 15 | gm_low_pct | gm_high_pct | Kvco MHz/V |
 |---|---|---|---|---|---|---|---|
-| tt | 384 | 40 (load) | 12.0 | 61.7, 74.9 | -34.9 | 22.1 | 0.97 |
-| ss_cold | 498 | 35 (load) | 10.4 | 68.4, 80.9 | -25.9 | 20.1 | 1.24 |
-| ff_hot | 196 | 5 (NMOS cascode) | 12.3 | 67.9, 74.0 | -41.0 | 24.6 | 0.70 |
-| ss_hot | 207 | -6 (NMOS cascode) | 5.4 | 96.2, 103.2 | -20.8 | 17.3 | 0.48 |
-| ff_cold | 530 | 23 (tail) | 12.6 | 59.3, 67.7 | -38.5 | 23.1 | 1.83 |
-| ff_hot, 1.08 V | 142 | -30 (NMOS cascode) | 8.9 | 83.2, 83.7 | -30.8 | 21.1 | 0.71 |
+| tt | 390 | 40 (load) | 12.0 | 61.7, 74.9 | -34.9 | 22.1 | 0.97 |
+| ss_cold | 499 | 35 (load) | 10.4 | 68.4, 80.9 | -25.9 | 20.1 | 1.24 |
+| ff_hot | 202 | -5 (NMOS cascode) | 12.2 | 68.1, 74.1 | -41.0 | 24.5 | 0.70 |
+| ss_hot | 203 | -15 (NMOS cascode) | 5.4 | 96.2, 103.2 | -20.8 | 17.3 | 0.48 |
+| ff_cold | 533 | 23 (tail) | 12.6 | 59.3, 67.7 | -38.5 | 23.1 | 1.83 |
+| ff_hot, 1.08 V | 139 | -39 (NMOS cascode) | 8.9 | 83.3, 83.8 | -30.8 | 20.9 | 0.71 |
+
+Gm at VMID is 50.5 uS at tt. One unit cell with its CMFB draws 43.5 uA at tt, against 42.4 uA before. The untuned cutoff (bench `untuned`, runs `build/bias/unt_<corner>`) runs from 649 kHz at ss_hot to 1.507 MHz at ff_cold, inside the bank's 0.60 to 1.55.
 
 ## Still open
 
-- Gm/Go is under 200 at ff_hot (196) and at the ff_hot 1.08 V crossing (142). The stack needs devices with a lower Vdsat or a folded cascode.
-- The CMFB loop gain is 5 to 13 dB against about 30 dB. Its crossover of 0.9 to 1.8 MHz with a loop gain near 4 means the node's common-mode resistance is near 100 kohm, not the cell's output resistance. Its source is not found yet. The weak loop leaves the outputs 20 to 30 mV off VCM at the hot corners, which costs headroom.
+- Gm/Go is under 200 at the ff_hot 1.08 V crossing (139), and only just over it at ff_hot and ss_hot. The stack needs devices with a lower Vdsat or a folded cascode.
+- The CMFB loop gain is 5 to 13 dB against about 30 dB. Its crossover of 0.9 to 1.8 MHz with a loop gain near 4 means the node's common-mode resistance is near 100 kohm, not the cell's output resistance. Its source is not found yet. The weak loop leaves the outputs off VCM, by up to 73 mV at ff_cold (58 mV before these changes) and 43 mV at ff_hot, which costs headroom.
 - Kvco runs from 0.48 to 1.83 MHz/V because the slope follows rsil and the tails still come from IREF. Tails from a voltage across an rsil replica are not built.
 
 ## CMFB gain attempt
