@@ -39,7 +39,7 @@ Gm at VMID is 50.5 uS at tt. One unit cell with its CMFB draws 43.5 uA at tt, ag
 ## Still open
 
 - Gm/Go is under 200 at the ff_hot 1.08 V crossing (139), and only just over it at ff_hot and ss_hot. The stack needs devices with a lower Vdsat or a folded cascode.
-- The CMFB loop gain is 5 to 13 dB against about 30 dB. Its crossover of 0.9 to 1.8 MHz with a loop gain near 4 means the node's common-mode resistance is near 100 kohm, not the cell's output resistance. Its source is not found yet. The weak loop leaves the outputs off VCM, by up to 73 mV at ff_cold (58 mV before these changes) and 43 mV at ff_hot, which costs headroom.
+- The CMFB loop gain is 5 to 13 dB against about 30 dB. The amplifier is the weak part (see below). The weak loop leaves the outputs off VCM, by up to 73 mV at ff_cold (58 mV before these changes) and 43 mV at ff_hot, which costs headroom.
 - Kvco runs from 0.48 to 1.83 MHz/V because the slope follows rsil and the tails still come from IREF. Tails from a voltage across an rsil replica are not built.
 
 ## CMFB gain attempt
