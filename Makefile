@@ -36,10 +36,10 @@ $(RTL_BUILD)/cap_search.vvp: rtl/cap_search.sv
 sim: python rtl
 	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --out build/sim
 
-# Run the lock again with a second largest step, outside CI, at one corner
+# Run the lock with a third largest step, outside CI, at one corner
 CORNER ?= tt
 lock-retry: python rtl
-	LPF_LOCK_ATTEMPTS=2 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
+	LPF_LOCK_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
 
 # Run the unit tests of the measurements and the model
 unit: python

@@ -98,3 +98,48 @@ Second review
      - Leaves no tuning range after lock
      - The preset holds VTUNE and C1 at VMID until DONE rises.
      - ``tuned`` prints VTUNE and C1 at the rise of DONE
+
+Review of the first circuit
+---------------------------
+
+Held on the first whole circuit, which locked at tt only. Each row gives the failing case that the review showed, what the design now carries, and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - Operating points failed silently in at least 7 of 16 mismatch samples, and ngspice went on from a transient op. The held deck then started with VTUNE 0.18 V from its hold, and two small-signal decks measured a wrong bias.
+     - Blocks both mismatch rows
+     - Each command bench reads its deck's log and fails on a failed operating point. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance.
+     - ``matching`` at tt, 16 samples, and ``tuned`` at every corner. The held deck's operating point still fails in some samples, which stay listed in ``signoff/pending``.
+   * - 16
+     - The NMOS cascodes left saturation at the hot corners, so Gm/Go was 71 at ff_hot and 81 at ss_hot against 200. The CMFB loop gain was 6 to 12 dB.
+     - Blocks the DC gain and Q at hot
+     - VNC and VPC come from replica stacks in ``tune_bias``. The loads and cascodes are wider and the pair narrower. The CMFB gain is not raised yet.
+     - ``gm_cell`` prints ``gm_go`` (row ``gm_gain``) and ``headroom_mv`` (row ``gm_headroom``) at every corner, and at the ff, 1.08 V, 125 C crossing by hand
+   * - 17
+     - The master's amplitude died out at ss_cold, ff_hot and ss_hot, because a fixed ratio of a negative pair to a damping pair cannot cover the spread of the cells' loss.
+     - Blocks every whole-circuit row at three corners
+     - See the master's amplitude control in ``limiter.sp``.
+     - ``master`` at every corner
+   * - 18
+     - gm_range_high was 13.4 % and Kvco 0.47 MHz/V at ss_hot, because the V to I's input device ran out of Vds at the top of the VTUNE range.
+     - Blocks gm_range_high
+     - The input device drains to VDD and the VMID side is folded through a PMOS mirror.
+     - ``tuning`` at every corner, with ``vtoi_headroom`` at VDD - 0.25 V and the ``kvco`` window
+   * - 19
+     - THD was -39.5 dB at ff_cold, because the tails follow IREF while the degeneration follows rsil.
+     - Blocks THD at ff_cold
+     - Not built yet. Tails from a voltage across an rsil replica are planned.
+     - ``tuned`` THD at every corner
+   * - 20
+     - CI took 51 minutes, most of it the lock deck at 30 to 35 CPU minutes a corner.
+     - Blocks the CI time limit
+     - The lock deck keeps ngspice's default truncation tolerance, one code buffer a bit drives all banks, and the deck stops at 105 us.
+     - CI wall time, printed by the run

@@ -1,6 +1,7 @@
 """Whole-filter runs shared by the command benches"""
 
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -10,8 +11,13 @@ THD_FREQUENCY = 100e3
 THD_CYCLES = 4
 NOISE_START, NOISE_STOP = 10.0, 1e6
 STEPS = ("20n", "19n", "21n")
-LOCK_ATTEMPTS = int(os.environ.get("LPF_LOCK_ATTEMPTS", "1"))
+LOCK_ATTEMPTS = int(os.environ.get("LPF_LOCK_ATTEMPTS", "2"))
 HOLD_TOLERANCE = 1e-3
+
+# CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
+CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
+CLOCK_CROSSING = 1.1e-9
+LOCK_STOP = 106e-6
 
 
 def fresh(folder, *names):
@@ -38,9 +44,22 @@ def held_parameters(code, vtune, stop):
     return bits | {"vtune_hold": f"{vtune:.6f}", "tstop": f"{stop:g}"}
 
 
+def clock_stimulus(path, stop=LOCK_STOP):
+    """Write the search logic's clock: the edges of the lock deck's CLK source at half the supply, 100 ps late."""
+    lines = ["0 0s"]
+    start = CLOCK_START
+    while start < stop:
+        lines.append(f"{start + CLOCK_CROSSING:.12e} 1s")
+        lines.append(f"{start + CLOCK_HIGH + CLOCK_CROSSING:.12e} 0s")
+        start += CLOCK_PERIOD
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def lock(header, netlist, folder):
     """Run the lock transient and return its figures, the searched code and the locked VTUNE."""
-    # Try the lock once, since one attempt takes about 20 minutes of CPU; make lock-retry runs it again outside CI
+    clock_stimulus(folder / "clock.txt")
+
+    # Try the lock twice at most, since one attempt takes about 12 minutes of CPU; make lock-retry allows three outside CI
     figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"], steps=STEPS[:LOCK_ATTEMPTS])
     enable, supply, done_at, fault = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final")
     half = 0.5 * spice.supply()

@@ -11,3 +11,7 @@ Each of these moved the stop without removing it: a shunt of 1 Tohm on every nod
 ## Fix
 
 The lock deck runs at the project's reltol of 1e-4 with gear integration, and the bench runs a transient again with a largest step of 19 ns if ngspice stops with a time step too small, and a held transient a third time at 21 ns. The lock deck gets two attempts only, because each takes about 30 minutes of CPU. The bench prints `lock_attempts`. The detector's clocks are gated while it is reset (see the note on the detector clock in reset), which removed the stop from the held deck. tune_bias decouples NREF with 2 pF of cap_cmim, which a real bias line needs anyway against the gate kicks of the comparator, pump and limiter. The cause in the simulator is still open.
+
+## Later trials
+
+Each of these was run on the tt lock deck (schematic), which ngspice stopped at 49.2509 us, about 1 ns into a CLK edge where CLK crosses the adc_bridge threshold. A time precision of 1 fs in the search logic in place of 1 ps and `minbreak=1e-15` stopped at the same instant. A sine clock stopped at 17.25 us, again at a threshold crossing. The search logic clocked from a d_source with the same edges passed that instant and stopped at 58.91 us, which is no CLK edge. The stop therefore follows events at the analog to digital boundary, not the clock source. The logic's clock now comes from the d_source, which removes 840 threshold crossings from each lock, and CI still allows a second attempt.
