@@ -45,8 +45,24 @@ XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .control
 set num_threads=1
-save xcore.x1p xcore.x1n osc en xcore.xl.kick s1p s1n inp inn
+save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm osc en xcore.xl.kick s1p s1n inp inn
+save ibias xcore.xl.hold xcore.xl.holdc @n.xbias.xm13.nsg13_lv_nmos[ids]
 save @n.xcore.xl.xpr.nsg13_lv_pmos[ids] @n.xcore.xl.xpp.nsg13_lv_pmos[ids] @n.xcore.xl.xpn.nsg13_lv_pmos[ids]
+save @n.xcore.xl.xmcl.nsg13_lv_pmos[ids] @n.xcore.xl.xmclp.nsg13_lv_pmos[ids] @n.xcore.xl.xmcln.nsg13_lv_pmos[ids]
+save @n.xcore.xl.xle1.nsg13_lv_pmos[ids] @n.xcore.xl.xlf1.nsg13_lv_pmos[ids] @n.xcore.xl.xle2.nsg13_lv_pmos[ids] @n.xcore.xl.xlf2.nsg13_lv_pmos[ids]
+save @n.xcore.xl.xpu.nsg13_lv_pmos[ids] @n.xcore.xl.xmp.nsg13_lv_pmos[ids]
+
+* start the operating point with the amplitude loop's hold near its working level, where the
+* control current is small, because the hold has no defined level without oscillation
+.nodeset v(xcore.xl.hold)=0.75
+
+* prove the operating point at the dc supply, the one that .ac takes below
+op
+echo "progress: operating point done"
+let vcm_op_v = v(vcm)
+let ibias_op_v = v(ibias)
+let ibias_op_ua = abs(@n.xbias.xm13.nsg13_lv_nmos[ids]) * 1e6
+print vcm_op_v ibias_op_v ibias_op_ua
 
 * start from a plain operating point at zero supply
 tran 5n 30u 0 5n
@@ -68,15 +84,45 @@ meas tran late_min min vd from=25u to=30u
 let amplitude_drift_pct = 100 * ((late_max - late_min) / (early_max - early_min) - 1)
 print amplitude_drift_pct
 
+* envelope in 5 us windows, which shows ringing of the amplitude loop
+meas tran env1_max max vd from=5u to=10u
+meas tran env1_min min vd from=5u to=10u
+meas tran env2_max max vd from=10u to=15u
+meas tran env2_min min vd from=10u to=15u
+meas tran env3_max max vd from=15u to=20u
+meas tran env3_min min vd from=15u to=20u
+let envelope_5us_mvpp = (env1_max - env1_min) * 1e3
+let envelope_10us_mvpp = (env2_max - env2_min) * 1e3
+let envelope_15us_mvpp = (env3_max - env3_min) * 1e3
+print envelope_5us_mvpp envelope_10us_mvpp envelope_15us_mvpp
+
+* hold voltage of the amplitude loop at the end
+meas tran hold_v avg v(xcore.xl.hold) from=25u to=30u
+meas tran hold_preset_v find v(xcore.xl.hold) at=1.5u
+
 * settled amplitude over the last 5 us
 let final_mvpp = (late_max - late_min) * 1e3
 print final_mvpp
 
-* limiter supply current over the last 5 us, through the return mirror that feeds both pairs
-let limiter_supply = abs(@n.xcore.xl.xpr.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpn.nsg13_lv_pmos[ids])
+* limiter supply current over the last 5 us, through every PMOS source from VDD
+let limiter_damping = abs(@n.xcore.xl.xpr.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpn.nsg13_lv_pmos[ids])
+let limiter_control = abs(@n.xcore.xl.xmcl.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmclp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmcln.nsg13_lv_pmos[ids])
+let limiter_detector = abs(@n.xcore.xl.xle1.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xlf1.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xle2.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xlf2.nsg13_lv_pmos[ids])
+let limiter_supply = limiter_damping + limiter_control + limiter_detector + abs(@n.xcore.xl.xpu.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmp.nsg13_lv_pmos[ids])
 meas tran limiter_a avg limiter_supply from=25u to=30u
 let limiter_ua = limiter_a * 1e6
 print limiter_ua
+
+* common-mode offset of both master nodes from VCM over the last 5 us
+let cm1 = (v(xcore.x1p) + v(xcore.x1n)) / 2 - v(vcm)
+let cm2 = (v(xcore.x2p) + v(xcore.x2n)) / 2 - v(vcm)
+meas tran cm1_v avg cm1 from=25u to=30u
+meas tran cm2_v avg cm2 from=25u to=30u
+let cm1_mv = cm1_v * 1e3
+let cm2_mv = cm2_v * 1e3
+print cm1_mv cm2_mv
+let cm_offset_mv = (abs(cm1_mv) + abs(cm2_mv) + abs(abs(cm1_mv) - abs(cm2_mv))) / 2
+print cm_offset_mv
 
 * first time at 90 % of the final amplitude
 let threshold = 0.45 * (vd_max - vd_min)

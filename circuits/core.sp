@@ -8,8 +8,8 @@ XM1 X2P X2N X1P X1N B0 B1 B2 B3 CMC2 IBIAS VPC VNC VCM VDD VSS integrator cload=
 * master, node 2 from node 1 with the crossing
 XM2 X1N X1P X2P X2N B0 B1 B2 B3 CMC3 IBIAS VPC VNC VCM VDD VSS integrator cload=120f
 
-* amplitude limiter and kick on node 1
-XL X1P X1N OSC EN IBIAS NREF VDD VSS limiter
+* amplitude loop and kick on node 1, reading both nodes
+XL X1P X1N X2P X2N OSC EN IBIAS NREF VDD VSS limiter
 
 * squaring comparator on node 1
 XC X1P X1N OSC NREF VDD VSS comparator

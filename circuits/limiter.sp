@@ -1,24 +1,74 @@
-* master amplitude limiter and start-up kick
+* master amplitude loop and start-up kick
 
-.subckt limiter P N OSC EN IBIAS NREF VDD VSS
+.subckt limiter P N QP QN OSC EN IBIAS NREF VDD VSS
 
 * damping pair
-XMD1 P P SD1 VSS sg13_lv_nmos w=2u l=2u ; weak inversion, degenerated so it loses only 1.3 % at the oscillation amplitude
+XMD1 P P SD1 VSS sg13_lv_nmos w=2u l=2u ; weak inversion, degenerated so it stays linear at the oscillation amplitude
 XMD2 N N SD2 VSS sg13_lv_nmos w=2u l=2u
-XRD SD1 SD2 VSS rsil w=0.5u l=4000u ; 56 kohm, sets the damping near 6 uS
-XTD1 SD1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ; two IBIAS fingers, about 1 uA
+XRD SD1 SD2 VSS rsil w=0.5u l=4000u ; 56 kohm, sets the damping near 7 uS, so the controlled pair works against a known load
+XTD1 SD1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ; 1 uA
 XTD2 SD2 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
 
-* negative conductance pair
-XMN1 P N SN VSS sg13_lv_nmos w=4u l=1u ; weak inversion, its tanh limits the amplitude near 125 mVpp
-XMN2 N P SN VSS sg13_lv_nmos w=4u l=1u
-XTN SN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ; 1 uA, 1.13 times the damping, compresses 11 % at the oscillation amplitude
+* return the damping current so the node's common mode stays on VCM
+XMR PR IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ; 0.5 uA, the reference of every PMOS source below
+XPR PR PR VDD VDD sg13_lv_pmos w=2u l=4u ng=2 ; 0.25 uA a 1 um finger
+XPP P PR VDD VDD sg13_lv_pmos w=4u l=4u ng=4 ; 1 uA, the damping tail of its side
+XPN N PR VDD VDD sg13_lv_pmos w=4u l=4u ng=4
 
-* return the pairs' current so the node's common mode stays on VCM
-XMR PR IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ; one IBIAS finger, 0.5 uA
-XPR PR PR VDD VDD sg13_lv_pmos w=2u l=4u
-XPP P PR VDD VDD sg13_lv_pmos w=6u l=4u ng=3 ; three times, the 1.5 uA each side draws
-XPN N PR VDD VDD sg13_lv_pmos w=6u l=4u ng=3
+* controlled negative conductance
+XMN1 P N SN VSS sg13_lv_nmos w=4u l=1u ; weak inversion, small-signal gain several times the node loss at full control
+XMN2 N P SN VSS sg13_lv_nmos w=4u l=1u
+XTN SN CTLN VSS VSS sg13_lv_nmos w=2u l=2u ; copies the control current
+XMCD CTLN CTLN VSS VSS sg13_lv_nmos w=2u l=2u
+XMC CTLN HOLD SC VDD sg13_lv_pmos w=8u l=2u ng=4 ; weak inversion, preset to 1.2 uA
+
+* return the controlled current, half a side, from the same gate
+XMRP P HOLD SCP VDD sg13_lv_pmos w=4u l=2u ng=2 ; half of XMC, so the pair's current never moves the common mode
+XMRN N HOLD SCN VDD sg13_lv_pmos w=4u l=2u ng=2
+
+* limit the control current to about 6 uA, for the operating point and the start
+XMCL SC PR VDD VDD sg13_lv_pmos w=6u l=1u ng=6 ; short, so it drops only a few mV at the operating point and does not slow the start
+XMCLP SCP PR VDD VDD sg13_lv_pmos w=3u l=1u ng=3 ; half of XMCL, so the returns see the same drop
+XMCLN SCN PR VDD VDD sg13_lv_pmos w=3u l=1u ng=3
+
+* threshold detector on node 1, degenerated so the threshold follows an IBIAS current on rsil
+XD1A D1A P SE1 VSS sg13_lv_nmos w=4u l=1u ; its 2/gm, about 190 kohm at tt, adds to the resistor
+XD1B D1B N SF1 VSS sg13_lv_nmos w=4u l=1u
+XRE1 SE1 SF1 VSS rsil w=0.5u l=4000u ; 56 kohm, threshold about 60 mV with 0.25 uA of excess
+XTE1 SE1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ; 1 uA
+XTF1 SF1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
+XLE1 D1A PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5 ; 1.25 uA, the drain falls once its side passes the threshold
+XLF1 D1B PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+
+* threshold detector on node 2, in quadrature with node 1
+XD2A D2A QP SE2 VSS sg13_lv_nmos w=4u l=1u
+XD2B D2B QN SF2 VSS sg13_lv_nmos w=4u l=1u
+XRE2 SE2 SF2 VSS rsil w=0.5u l=4000u
+XTE2 SE2 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
+XTF2 SF2 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
+XLE2 D2A PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+XLF2 D2B PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+
+* pump the hold up while any side is past the threshold
+XPU PUMP PR VDD VDD sg13_lv_pmos w=2u l=4u ng=2 ; 0.5 uA
+XS1A HOLD D1A PUMP VDD sg13_lv_pmos w=1u l=0.5u
+XS1B HOLD D1B PUMP VDD sg13_lv_pmos w=1u l=0.5u
+XS2A HOLD D2A PUMP VDD sg13_lv_pmos w=1u l=0.5u
+XS2B HOLD D2B PUMP VDD sg13_lv_pmos w=1u l=0.5u
+
+* leak the hold down, which raises the negative conductance until the threshold is reached
+XLK HOLD IBIAS VSS VSS sg13_lv_nmos w=0.3u l=6u ; about 0.1 uA, a fifth of the pump, so the sides pass the threshold near their peaks only
+
+* proportional and integral hold, referred to VDD so that the pair starts off at power-up
+XRZ HOLD HOLDC VSS rsil w=0.5u l=7100u ; 100 kohm, the proportional step, damps the envelope loop
+XCH VDD HOLDC cap_cmim w=58u l=58u ; 5 pF, integral
+XCF VDD HOLD cap_cmim w=26u l=26u ; 1 pF, filters the pump pulses
+
+* preset the hold near its operating point until the kick is armed
+XMP PRESET PRESET VDD VDD sg13_lv_pmos w=34u l=2u ng=17 ; 4.25 times XMC, so 5 uA gives the gate of 1.2 uA in XMC
+XSP HOLD ARMED PRESET VDD sg13_lv_pmos w=2u l=0.13u
+XSPI PRESET DLY1 SPI VSS sg13_lv_nmos w=1u l=0.13u ; the preset current flows only while presetting
+XMPI SPI NREF VSS VSS sg13_lv_nmos w=1u l=2u ; 5 uA, sets the hold within about 1 us
 
 * power-on window, bootstrapped high by its capacitor
 XCPOR POR VDD cap_cmim w=22u l=22u ; 0.73 pF, window about 3 us
