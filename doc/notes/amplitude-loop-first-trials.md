@@ -45,5 +45,7 @@ At ss_cold and ss_hot the envelope did not settle within 30 us in most variants.
 | 150 kohm, preset 2 uA, 6 uA limit of 4 um length | ss_hot | 25, 28, 165 | 148 | -37 |
 | 100 kohm, 0.25 uA pump, preset 3.3 uA, 6 uA limit of 1 um length | ss_cold | 55, 132, 158 | 126 | +14 |
 | 100 kohm, 0.25 uA pump, preset 3.3 uA, 6 uA limit of 1 um length | ss_hot | 106, 182, 187 | 166 | +11 |
+| 100 kohm, preset 2 uA, 6 uA limit of 1 um length | ss_cold | 84, 142, 122 | 116 | -3.3 |
+| 100 kohm, preset 2 uA, 6 uA limit of 1 um length | ss_hot | 131, 190, 155 | 161 | -4.6 |
 
 The long current limits starved the start, because their drop at the operating current lowered the control current below the damping. Only the limited variants kept the operating point at ss_cold. The clamp on the hold and the nodeset alone did not.
