@@ -5,8 +5,8 @@
 * reference diode
 XM1 IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ; NREF device, 10 uA from the IREF pin
 
-* link NREF to the reference diode
-XR1 IREF NREF VSS rsil w=2u l=0.5u ; a wire, so other blocks mirror the same diode
+* filter NREF from the reference diode
+XR1 IREF NREF VSS rsil w=0.5u l=357u ; 5 kohm, with XC4 a 16 MHz filter against the gate kicks on NREF
 
 * PMOS reference
 XM2 PREF NREF VSS VSS sg13_lv_nmos w=1u l=2u ; 5 uA
