@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check crossings
 
 all: rtl
 
@@ -40,6 +40,10 @@ sim: python rtl
 CORNER ?= tt
 lock-retry: python rtl
 	LPF_LOCK_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
+
+# Run each block's bench at the crossings of the ranges, outside CI
+crossings: python
+	$(PYTHON) crossings/report.py
 
 # Run the unit tests of the measurements and the model
 unit: python

@@ -44,6 +44,10 @@ xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 co
 * Prove the operating point, which must start VTUNE on its hold
 .meas tran vtune_start find v(vtune) at=0
 
+* Start the amplitude loop's hold near the level at which the preset holds it while EN is low.
+* Without it the operating point failed in most mismatch samples.
+.nodeset v(xdut.xcore.xl.hold)=0.8
+
 .control
 save v(osc) v(outp) v(outn) v(vtune)
 tran 10n $&tstop 0 $&tmax

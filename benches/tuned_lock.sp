@@ -64,10 +64,10 @@ cfault fault 0 10f
 
 .control
 save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply)
-* Keep the analog truncation tolerance at its default of 7, since ngspice cuts it to 1 for
-* any deck with code models. The bridges only pass clock and code edges, and the cut
-* cost about 1.5 times the time points.
-set xtrtol=7
+* Set the analog truncation tolerance to 3, since ngspice cuts it to 1 for any deck with
+* code models. The bridges only pass clock and code edges. At 7 the tt lock stopped with a
+* time step too small at 47 us, and at 1 it took about 1.5 times the time points.
+set xtrtol=3
 tran 10n 105u 0 $&tmax
 wrdata vtune.txt v(vtune)
 .endc

@@ -38,6 +38,10 @@ coutn outn 0 0.5p
 * Filter
 xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
 
+* Start the amplitude loop's hold near VSS, where the leak pulls it with EN high and no oscillation.
+* Without it the operating point failed in most mismatch samples.
+.nodeset v(xdut.xcore.xl.hold)=0
+
 .control
 
 * Prove the operating point, which must hold VTUNE on its source

@@ -40,14 +40,18 @@ Not every row is met at every corner yet. The master oscillator's amplitude dies
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog, and the `signoff` command. The Python packages are listed in `requirements.txt`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog, Magic, netgen and KLayout for the layout, and the `signoff` command. `make` builds a Python environment in `.venv` from `requirements.txt` before any target that needs one.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the search logic and runs the whole circuit at the typical corner (bench `tuned`), printing its figures |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | Draws the core's cells in Magic into `build/layout` (first cut, not yet signed off) |
+| `make layout-check` | Runs the kit's KLayout DRC on the drawn cells, extracts the integrator and compares it in netgen |
+| `make crossings` | Runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` |
+| `make lock-retry CORNER=name` | Runs bench `tuned` at one corner with up to three lock attempts |
 
-`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason.
+`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason.
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/lpf.toml gm_cell --corner tt`.
 
@@ -72,6 +76,8 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, `lpf_top.sp` at the top |
+| `layout/` | The Magic script that draws the core, and its DRC, extraction and LVS scripts |
+| `crossings/` | The configuration of the crossings and the script that runs them |
 | `rtl/` | `cap_search.sv` |
 | `benches/` | ngspice decks, and the command benches `tuned.py` and `matching.py` that run several decks |
 | `lpf/` | Python measurement code used by the command benches |

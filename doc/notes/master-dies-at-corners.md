@@ -20,4 +20,6 @@ With four mismatch samples at tt the final amplitude spreads from 63 to 140 mVpp
 
 ## Fix
 
-This is still open. A fixed ratio cannot cover the spread of the node loss with the gm cell's output conductance and of the negative pair's gm against the degenerated damping. A first amplitude loop on a weak-inversion detector did not hold the window, as described in the note on that loop.
+A fixed ratio cannot cover the spread of the node loss with the gm cell's output conductance and of the negative pair's gm against the degenerated damping. A first amplitude loop on a weak-inversion detector did not hold the window, as described in the note on that loop.
+
+The limiter now holds the amplitude with a loop, described in the note on the master amplitude loop.
