@@ -36,10 +36,10 @@ $(RTL_BUILD)/cap_search.vvp: rtl/cap_search.sv
 sim: python rtl
 	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --out build/sim
 
-# Run the lock with a third largest step, outside CI, at one corner
+# Run bench tuned at one corner with up to three largest steps a transient, outside CI
 CORNER ?= tt
 lock-retry: python rtl
-	LPF_LOCK_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
+	LPF_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
 
 # Run each block's bench at the crossings of the ranges, outside CI
 crossings: python

@@ -43,6 +43,10 @@ XNEXT s1p s1n l1p l1n b0 b1 b2 b3 lcmc ibias vpc vnc vcm vdd 0 integrator
 XLOADN oscb osc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* Start the operating point with the amplitude loop's hold near its working level, where the
+* control current is small, because the hold has no defined level without oscillation
+.nodeset v(xcore.xl.hold)=0.75
+
 .control
 set num_threads=1
 save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm osc en xcore.xl.kick s1p s1n inp inn
@@ -51,10 +55,6 @@ save @n.xcore.xl.xpr.nsg13_lv_pmos[ids] @n.xcore.xl.xpp.nsg13_lv_pmos[ids] @n.xc
 save @n.xcore.xl.xmcl.nsg13_lv_pmos[ids] @n.xcore.xl.xmclp.nsg13_lv_pmos[ids] @n.xcore.xl.xmcln.nsg13_lv_pmos[ids]
 save @n.xcore.xl.xle1.nsg13_lv_pmos[ids] @n.xcore.xl.xlf1.nsg13_lv_pmos[ids] @n.xcore.xl.xle2.nsg13_lv_pmos[ids] @n.xcore.xl.xlf2.nsg13_lv_pmos[ids]
 save @n.xcore.xl.xpu.nsg13_lv_pmos[ids] @n.xcore.xl.xmp.nsg13_lv_pmos[ids]
-
-* start the operating point with the amplitude loop's hold near its working level, where the
-* control current is small, because the hold has no defined level without oscillation
-.nodeset v(xcore.xl.hold)=0.75
 
 * prove the operating point at the dc supply, the one that .ac takes below
 op

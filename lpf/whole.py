@@ -11,7 +11,8 @@ THD_FREQUENCY = 100e3
 THD_CYCLES = 4
 NOISE_START, NOISE_STOP = 10.0, 1e6
 STEPS = ("20n", "19n", "21n")
-LOCK_ATTEMPTS = int(os.environ.get("LPF_LOCK_ATTEMPTS", "2"))
+LOCK_STEPS = ("19n", "20n", "21n")
+ATTEMPTS = int(os.environ.get("LPF_ATTEMPTS", "1"))
 HOLD_TOLERANCE = 1e-3
 
 # CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
@@ -26,7 +27,7 @@ def fresh(folder, *names):
         (folder / name).unlink(missing_ok=True)
 
 
-def transient(template, name, folder, header, netlist, parameters, outputs, minutes=100, steps=STEPS):
+def transient(template, name, folder, header, netlist, parameters, outputs, minutes=100, steps=STEPS[:ATTEMPTS]):
     """Run a transient deck, again with another largest step when ngspice stops on a time step too small."""
     for attempt, step in enumerate(steps):
         fresh(folder, *outputs)
@@ -59,8 +60,10 @@ def lock(header, netlist, folder):
     """Run the lock transient and return its figures, the searched code and the locked VTUNE."""
     clock_stimulus(folder / "clock.txt")
 
-    # Try the lock twice at most, since one attempt takes about 12 minutes of CPU; make lock-retry allows three outside CI
-    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"], steps=STEPS[:LOCK_ATTEMPTS])
+    # Lock with a largest step of 19 ns, since ngspice stopped the lock at 20 ns at tt, ss_hot and ff_cold.
+    # CI makes one attempt, because signoff voids a run that reports a stop; make lock-retry allows three.
+    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"],
+                                  steps=LOCK_STEPS[:ATTEMPTS])
     enable, supply, done_at, fault = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final")
     half = 0.5 * spice.supply()
     code = sum(2 ** bit for bit in range(4) if spice.need(figures, f"code{bit}")[0] > half)

@@ -17,26 +17,26 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet), from one run of `signoff run signoff/lpf.toml` at the typical corner (tt, 1.2 V, 27 C) unless the row says otherwise. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim. The held figures come from its second pair of decks, with the searched code and the locked VTUNE held.
+Every figure below comes from the schematic, from one whole run of `signoff run signoff/lpf.toml` on this design. The core is drawn only as a first cut and is not yet extracted into the benches. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held. The worst corner is the one nearest its limit among the corners that gave a figure.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| Cutoff after calibration | 940 to 1060 kHz | 994.5 kHz | `tuned` |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 65.3 us | `tuned` |
-| DC gain | 0 +- 0.5 dB | -0.063 dB | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.6 dB | `tuned` |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 153.8 uVrms, estimated from .noise | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | 0.481 mA | `tuned` |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 199 dB without mismatch, 51 to 71 dB over the mismatch samples that trimmed | `tuned`, `matching` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 780 kHz to 1.114 MHz over 11 samples, and 5 samples found no trim | `matching` |
-| Cutoff before calibration (reported) | none | 1.013 MHz at code 6, 636 kHz (ss_hot) to 1.432 MHz (ff_cold) | `untuned` |
-| Gm change over the VTUNE range | at least -15 % and +15 % | -37.6 % and +20.5 % | `tuning` |
-| CMFB phase margin, worst node | at least 45 degrees | 59.3 degrees at code 0 | `gm_cell` |
-| Master start-up | at most 10 us | 1.8 us | `master` |
+| Row | Limit | Figure at tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Cutoff after calibration | 940 to 1060 kHz | 997.2 kHz | 943.0 kHz at ff_hot, none at ss_cold | `tuned` |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 62.5 us | 87.8 us at ss_hot | `tuned` |
+| DC gain | 0 +- 0.5 dB | -0.072 dB | -0.119 dB at ss_hot | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.2 dB | -45.2 dB at ff_cold | `tuned` |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 169.4 uVrms, estimated from .noise | 231.4 uVrms at ss_hot | `tuned` |
+| Supply current, IREF included | at most 1.0 mA | 0.512 mA | tt only | `tuned` |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 194 dB without mismatch | | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 989.7 kHz to 1.021 MHz over 9 samples | 7 samples whose operating point failed | `matching` |
+| Cutoff before calibration (reported) | none | 1.021 MHz at code 6 | 649 kHz at ss_hot, 1.506 MHz at ff_cold | `untuned` |
+| Gm change over the VTUNE range | at least -15 % and +15 % | -34.9 % and +22.1 % | +17.3 % at ss_hot | `tuning` |
+| CMFB phase margin, worst node | at least 45 degrees | 61.7 degrees at code 0 | 59.3 degrees at ff_cold | `gm_cell` |
+| Master start-up | at most 10 us | 5.1 us | 9.7 us at ss_cold, not held at ss_hot | `master` |
 
-The search ended at code 6 with DONE 38.3 us after EN. VTUNE and C1 were both at 0.600 V when DONE rose, and the loop then settled at 0.579 V. The held master ran 0.23 % below 1 MHz.
+The searched codes are 6 at tt, 4 at ff_hot, 0 at ss_hot and 13 at ff_cold. At tt DONE rose 38.3 us after EN with VTUNE and C1 at 0.600 V, and the loop settled at 0.577 V.
 
-Not every row is met at every corner yet. The master oscillator's amplitude dies out after its start-up kick at ss_cold, ff_hot and ss_hot, so the loop cannot lock there, and five of the sixteen mismatch samples find no trim. THD is -39.5 dB at ff_cold. Every open item stands in `signoff/pending` with its figure and reason.
+Not every row is met at every corner yet. ngspice stops the lock transient at ss_cold with a time step too small, so that corner gives no whole-circuit figure. The operating point of 7 of the 16 mismatch samples fails in a held deck, and the bench then refuses the sample. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
 ## Using it
 

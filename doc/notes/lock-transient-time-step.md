@@ -17,3 +17,5 @@ The lock deck runs at the project's reltol of 1e-4 with gear integration, and th
 Each of these was run on the tt lock deck (schematic), which ngspice stopped at 49.2509 us, about 1 ns into a CLK edge where CLK crosses the adc_bridge threshold. A time precision of 1 fs in the search logic in place of 1 ps and `minbreak=1e-15` stopped at the same instant. A sine clock stopped at 17.25 us, again at a threshold crossing. The search logic clocked from a d_source with the same edges passed that instant and stopped at 58.91 us, which is no CLK edge. The stop therefore follows events at the analog to digital boundary, not the clock source. The logic's clock now comes from the d_source, which removes 840 threshold crossings from each lock, and CI still allows a second attempt.
 
 A later stop at tt named the node IREF, which was tied to NREF through 1.75 ohm of rsil beside 2 pF. With that link made 5 kohm, which now filters the gate kicks on NREF, the same deck passed the earlier stop and stopped at 47.0 us. No change tried so far removes the stop.
+
+In the whole run of `signoff run signoff/lpf.toml` on the schematic, the lock at a largest step of 20 ns stopped at tt, ss_cold, ss_hot and ff_cold, and at 19 ns it passed at tt, ss_hot and ff_cold. The lock now runs at 19 ns. ss_cold stopped at both steps and stays on the pending list.

@@ -65,3 +65,17 @@ At tt, ff_hot and ff_cold the envelope settles from above without ringing. At ss
 - Node 1 sits 6 to 17 mV above node 2 at every corner, which is the limiter's own share of the common-mode offset. The rest of the offset is in the cells and their CMFB.
 - The limiter draws 9.3 uA at tt and up to 12.7 uA at ff_hot, above the architecture's 5 uA. The four detector tails are 4 uA of it.
 - The rsil resistors of the loop (three of 56 kohm and one of 100 kohm) and the 5 pF hold make the limiter large. A layout has not been estimated.
+
+## With the replica cascode bias
+
+The figures above were taken with the gm cell as it was before its cascode gates came from replica stacks. With the new bias, in the first whole `signoff run signoff/lpf.toml` (bench `master`, schematic), the master starts at four corners.
+
+| Corner | Amplitude (mVpp) | Drift in 5 us (%) | Start (us) | Common mode (mV) | Error against Gm/C (%) |
+|---|---|---|---|---|---|
+| tt | 145.1 | -0.10 | 5.1 | 22.2 | -0.13 |
+| ss_cold | 120.1 | -1.20 | 9.7 | 5.7 | -0.16 |
+| ff_hot | 165.7 | -0.62 | 1.8 | 28.8 | -1.41 |
+| ss_hot | 167.7 | -3.96 | not held | 6.7 | -0.01 |
+| ff_cold | 137.9 | 0.00 | 1.9 | 63.1 | -0.29 |
+
+The ff_cold error fell from -5.95 % to -0.29 %, which supports the common-mode cause named above. ss_hot still overshoots, and the common mode is now off by more than 10 mV at tt, ff_hot and ff_cold, where node 2 follows the cells' weak CMFB loop.
