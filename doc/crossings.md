@@ -33,12 +33,12 @@ pfd_cp:
   pfd_cp ss_cold_high: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.29037e-05, timestep = 1.25e-21: trouble with node "nref", run simulation(s) aborted and 1 more; see build/crossings/pfd_cp_ss_cold_high/spec/pfd_cp/ss_cold_high/run.log
   Not a sign-off. Schematic of pfd_cp, loop_filter; runs in build/crossings/pfd_cp_ss_cold_high/spec
 master:
-  master ss_cold_high: ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
-  row master_startup, not measured: 1 of 1 runs gave no value: at ss_cold_high, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
-  row master_amplitude, not measured: 1 of 1 runs gave no value: at ss_cold_high, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
-  row master_drift, not measured: 1 of 1 runs gave no value: at ss_cold_high, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
-  row master_common_mode, not measured: 1 of 1 runs gave no value: at ss_cold_high, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
-  row master_error, not measured: 1 of 1 runs gave no value: at ss_cold_high, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_cold_high/spec/master/ss_cold_high/run.log
+  master ss_cold_high: vcm_op_v=0.67542, ibias_op_v=0.40312, ibias_op_ua=9.4292, vd_max=0.066827, vd_min=-0.066816, amplitude_mvpp=133.64, early_max=0.066827, early_min=-0.066816, late_max=0.066784, late_min=-0.066782, amplitude_drift_pct=-0.058327, env1_max=0.07194, env1_min=-0.071147, env2_max=0.067734, env2_min=-0.067909, env3_max=0.067008, env3_min=-0.067009, envelope_5us_mvpp=143.09, envelope_10us_mvpp=135.64, envelope_15us_mvpp=134.02, hold_v=0.83856, hold_preset_v=0.86162, final_mvpp=133.57, limiter_a=8.2278e-06, limiter_ua=8.2278, cm1_v=0.039689, cm2_v=0.026504, cm1_mv=39.689, cm2_mv=26.504, cm_offset_mv=39.689 and 9 more
+  row master_startup, met on the schematic: 2.534621 us (at most 10) at ss_cold_high
+  row master_amplitude, met on the schematic: 133.6434 mV (at least 100, at most 170) at ss_cold_high
+  row master_drift, met on the schematic: -0.05832685 % (at least -2, at most 2) at ss_cold_high
+  row master_common_mode, missed on the schematic: 39.68853 mV (at most 10) at ss_cold_high
+  row master_error, met on the schematic: 0.3867 % (at least -1, at most 1) at ss_cold_high
   Not a sign-off. Schematic of tune_bias, limiter, comparator, gm_cell, gm_cmfb and 1 more; runs in build/crossings/master_ss_cold_high/spec
 untuned:
   untuned ss_cold_high: cutoff_hz=1.1183e+06, dc_gain_db=-0.090884
@@ -74,12 +74,12 @@ pfd_cp:
   pfd_cp ff_hot_low: the measure reference_last found nothing, and other figures rest on it; see build/crossings/pfd_cp_ff_hot_low/spec/pfd_cp/ff_hot_low/run.log
   Not a sign-off. Schematic of pfd_cp, loop_filter; runs in build/crossings/pfd_cp_ff_hot_low/spec
 master:
-  master ff_hot_low: ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
-  row master_startup, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
-  row master_amplitude, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
-  row master_drift, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
-  row master_common_mode, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
-  row master_error, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_hot_low/spec/master/ff_hot_low/run.log
+  master ff_hot_low: vcm_op_v=0.61497, ibias_op_v=0.23977, ibias_op_ua=8.2343, vd_max=0.075455, vd_min=-0.075383, amplitude_mvpp=150.84, early_max=0.073758, early_min=-0.075139, late_max=0.075455, late_min=-0.075383, amplitude_drift_pct=1.3036, env1_max=0.082708, env1_min=-0.087051, env2_max=0.086656, env2_min=-0.086466, env3_max=0.078376, env3_min=-0.077855, envelope_5us_mvpp=169.76, envelope_10us_mvpp=173.12, envelope_15us_mvpp=156.23, hold_v=0.77379, hold_preset_v=0.82181, final_mvpp=150.84, limiter_a=1.0933e-05, limiter_ua=10.933, cm1_v=0.0026902, cm2_v=-3.8303e-05, cm1_mv=2.6902, cm2_mv=-0.038303, cm_offset_mv=2.6902 and 9 more
+  row master_startup, met on the schematic: 8.779198 us (at most 10) at ff_hot_low
+  row master_amplitude, met on the schematic: 150.8383 mV (at least 100, at most 170) at ff_hot_low
+  row master_drift, met on the schematic: 1.303604 % (at least -2, at most 2) at ff_hot_low
+  row master_common_mode, met on the schematic: 2.690163 mV (at most 10) at ff_hot_low
+  row master_error, met on the schematic: -0.2853591 % (at least -1, at most 1) at ff_hot_low
   Not a sign-off. Schematic of tune_bias, limiter, comparator, gm_cell, gm_cmfb and 1 more; runs in build/crossings/master_ff_hot_low/spec
 untuned:
   untuned ff_hot_low: cutoff_hz=8.3136e+05, dc_gain_db=-0.14239
@@ -115,12 +115,12 @@ pfd_cp:
   pfd_cp ss_hot_fast_passives: the measure reference_last found nothing, and other figures rest on it; see build/crossings/pfd_cp_ss_hot_fast_passives/spec/pfd_cp/ss_hot_fast_passives/run.log
   Not a sign-off. Schematic of pfd_cp, loop_filter; runs in build/crossings/pfd_cp_ss_hot_fast_passives/spec
 master:
-  master ss_hot_fast_passives: ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
-  row master_startup, not measured: 1 of 1 runs gave no value: at ss_hot_fast_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
-  row master_amplitude, not measured: 1 of 1 runs gave no value: at ss_hot_fast_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
-  row master_drift, not measured: 1 of 1 runs gave no value: at ss_hot_fast_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
-  row master_common_mode, not measured: 1 of 1 runs gave no value: at ss_hot_fast_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
-  row master_error, not measured: 1 of 1 runs gave no value: at ss_hot_fast_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ss_hot_fast_passives/spec/master/ss_hot_fast_passives/run.log
+  master ss_hot_fast_passives: vcm_op_v=0.65975, ibias_op_v=0.32422, ibias_op_ua=8.2745, vd_max=0.011291, vd_min=-0.012891, amplitude_mvpp=24.182, early_max=0.011291, early_min=-0.012891, late_max=0.0021942, late_min=-0.0019529, amplitude_drift_pct=-82.85, env1_max=0.056365, env1_min=-0.053075, env2_max=0.08793, env2_min=-0.08809, env3_max=0.054626, env3_min=-0.062453, envelope_5us_mvpp=109.44, envelope_10us_mvpp=176.02, envelope_15us_mvpp=117.08, hold_v=0.38243, hold_preset_v=0.73939, final_mvpp=4.1471, limiter_a=1.5878e-05, limiter_ua=15.878, cm1_v=0.22872, cm2_v=-0.12711, cm1_mv=228.72, cm2_mv=-127.11, cm_offset_mv=228.72 and 9 more
+  row master_startup, missed on the schematic: 1000 us (at most 10) at ss_hot_fast_passives
+  row master_amplitude, missed on the schematic: 24.18184 mV (at least 100, at most 170) at ss_hot_fast_passives
+  row master_drift, missed on the schematic: -82.8502 % (at least -2, at most 2) at ss_hot_fast_passives
+  row master_common_mode, missed on the schematic: 228.7221 mV (at most 10) at ss_hot_fast_passives
+  row master_error, missed on the schematic: -28.57897 % (at least -1, at most 1) at ss_hot_fast_passives
   Not a sign-off. Schematic of tune_bias, limiter, comparator, gm_cell, gm_cmfb and 1 more; runs in build/crossings/master_ss_hot_fast_passives/spec
 untuned:
   untuned ss_hot_fast_passives: cutoff_hz=8.47e+05, dc_gain_db=-0.1082
@@ -156,12 +156,12 @@ pfd_cp:
   pfd_cp ff_cold_slow_passives: reference_first=3.2519e-06, reference_last=1.3252e-05, ref_hz=1e+06, tune_preset=0.90293, c1_preset=0.44383, mid_preset=0.66, preset_err_mv=242.93, up_current=2.7584e-06, down_current=-2.6787e-06, icp_up_ua=2.7584, icp_dn_ua=2.6787, icp_mismatch_pct=2.9342, down_on=8.3129e-06, down_off=8.3139e-06, reset_ns=1.01, slow_start=0.53121, slow_end=0.63824, fast_start=0.96157, fast_end=1.1461, vtune_slope_slow=0.011892, vtune_slope_fast=0.020502, supply_current=-1.1405e-05, idd_ua=11.405
   Not a sign-off. Schematic of pfd_cp, loop_filter; runs in build/crossings/pfd_cp_ff_cold_slow_passives/spec
 master:
-  master ff_cold_slow_passives: ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
-  row master_startup, not measured: 1 of 1 runs gave no value: at ff_cold_slow_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
-  row master_amplitude, not measured: 1 of 1 runs gave no value: at ff_cold_slow_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
-  row master_drift, not measured: 1 of 1 runs gave no value: at ff_cold_slow_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
-  row master_common_mode, not measured: 1 of 1 runs gave no value: at ff_cold_slow_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
-  row master_error, not measured: 1 of 1 runs gave no value: at ff_cold_slow_passives, ngspice: .nodeset: no such command available in ngspice; see build/crossings/master_ff_cold_slow_passives/spec/master/ff_cold_slow_passives/run.log
+  master ff_cold_slow_passives: vcm_op_v=0.62407, ibias_op_v=0.31896, ibias_op_ua=9.3224, vd_max=0.074309, vd_min=-0.074311, amplitude_mvpp=148.62, early_max=0.074307, early_min=-0.074309, late_max=0.074309, late_min=-0.074311, amplitude_drift_pct=0.0022609, env1_max=0.074803, env1_min=-0.076598, env2_max=0.074369, env2_min=-0.074353, env3_max=0.074315, env3_min=-0.074316, envelope_5us_mvpp=151.4, envelope_10us_mvpp=148.72, envelope_15us_mvpp=148.63, hold_v=0.92851, hold_preset_v=0.9471, final_mvpp=148.62, limiter_a=1.1615e-05, limiter_ua=11.615, cm1_v=0.049186, cm2_v=0.035564, cm1_mv=49.186, cm2_mv=35.564, cm_offset_mv=49.186 and 9 more
+  row master_startup, met on the schematic: 2.215974 us (at most 10) at ff_cold_slow_passives
+  row master_amplitude, met on the schematic: 148.6192 mV (at least 100, at most 170) at ff_cold_slow_passives
+  row master_drift, met on the schematic: 0.002260862 % (at least -2, at most 2) at ff_cold_slow_passives
+  row master_common_mode, missed on the schematic: 49.18561 mV (at most 10) at ff_cold_slow_passives
+  row master_error, met on the schematic: -0.3259074 % (at least -1, at most 1) at ff_cold_slow_passives
   Not a sign-off. Schematic of tune_bias, limiter, comparator, gm_cell, gm_cmfb and 1 more; runs in build/crossings/master_ff_cold_slow_passives/spec
 untuned:
   untuned ff_cold_slow_passives: cutoff_hz=1.1557e+06, dc_gain_db=-0.066932
