@@ -43,10 +43,6 @@ XNEXT s1p s1n l1p l1n b0 b1 b2 b3 lcmc ibias vpc vnc vcm vdd 0 integrator
 XLOADN oscb osc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Start the operating point with the amplitude loop's hold near its working level, where the
-* control current is small, because the hold has no defined level without oscillation
-.nodeset v(xcore.xl.hold)=0.75
-
 .control
 set num_threads=1
 save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm osc en xcore.xl.kick s1p s1n inp inn

@@ -23,8 +23,8 @@ Every figure below comes from the schematic, from one whole run of `signoff run 
 |---|---|---|---|---|
 | Cutoff after calibration | 940 to 1060 kHz | 997.2 kHz | 943.0 kHz at ff_hot, none at ss_cold | `tuned` |
 | Lock from EN, VTUNE within 1 % | at most 100 us | 62.5 us | 87.8 us at ss_hot | `tuned` |
-| DC gain | 0 +- 0.5 dB | -0.072 dB | -0.119 dB at ss_hot | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.2 dB | -45.2 dB at ff_cold | `tuned` |
+| DC gain | 0 +- 0.5 dB | -0.072 dB | -0.119 dB at ss_hot, none at ss_cold and ff_cold | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.2 dB | -46.2 dB at ff_hot, none at ff_cold | `tuned` |
 | Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 169.4 uVrms, estimated from .noise | 231.4 uVrms at ss_hot | `tuned` |
 | Supply current, IREF included | at most 1.0 mA | 0.512 mA | tt only | `tuned` |
 | Supply rejection at 100 kHz (stretch) | at least 40 dB | 194 dB without mismatch | | `tuned` |
@@ -34,9 +34,9 @@ Every figure below comes from the schematic, from one whole run of `signoff run 
 | CMFB phase margin, worst node | at least 45 degrees | 61.7 degrees at code 0 | 59.3 degrees at ff_cold | `gm_cell` |
 | Master start-up | at most 10 us | 5.1 us | 9.7 us at ss_cold, not held at ss_hot | `master` |
 
-The searched codes are 6 at tt, 4 at ff_hot, 0 at ss_hot and 13 at ff_cold. At tt DONE rose 38.3 us after EN with VTUNE and C1 at 0.600 V, and the loop settled at 0.577 V.
+The searched codes are 6 at tt, 4 at ff_hot, 0 at ss_hot and 13 at ff_cold, where the loop locked in 52.5 us before its held deck stopped. At tt DONE rose 38.3 us after EN with VTUNE and C1 at 0.600 V, and the loop settled at 0.577 V.
 
-Not every row is met at every corner yet. ngspice stops the lock transient at ss_cold with a time step too small, so that corner gives no whole-circuit figure. The operating point of 7 of the 16 mismatch samples fails in a held deck, and the bench then refuses the sample. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
+Not every row is met at every corner yet. ngspice stops the lock transient at ss_cold and the held transient at ff_cold with a time step too small, so those corners give no held figures. The operating point of 7 of the 16 mismatch samples fails in a held deck, and the bench then refuses the sample. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
 ## Using it
 
