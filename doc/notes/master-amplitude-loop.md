@@ -20,7 +20,7 @@ The threshold follows I R only in part, because the detector pairs' 2/gm (about 
 
 ## Bench
 
-Bench `master` prints, at every corner, the figures below. It first solves an operating point at the DC supply, the one that `.ac` uses, and prints `vcm_op_v`, `ibias_op_v` and `ibias_op_ua`; a failed operating point shows there as 0 V. The hold has no level without oscillation, so the deck sets a nodeset on it.
+Bench `master` prints, at every corner, the figures below. It first solves an operating point at the DC supply, the one that `.ac` uses, and prints `vcm_op_v`, `ibias_op_v` and `ibias_op_ua`; a failed operating point shows there as 0 V. A node set on the hold first stood inside the control block, where ngspice ignores it and reports an error that voids the run. Placed before the control block it made ngspice stop the ff_cold transient at 3.8 us with a time step too small, so the deck has none.
 
 | Figure | Meaning |
 |---|---|
