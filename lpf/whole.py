@@ -78,14 +78,18 @@ def lock(header, netlist, folder):
     return result, code, final
 
 
+def check_hold(start, vtune, name):
+    """Raise when a deck's operating point leaves VTUNE more than 1 mV from its hold."""
+    print(f"{name}: VTUNE starts at {start:.4f} V against a hold of {vtune:.4f} V", flush=True)
+    if abs(start - vtune) > HOLD_TOLERANCE:
+        raise measure.MeasureError(f"{name}: VTUNE starts at {start:.4f} V, more than 1 mV from its hold of {vtune:.4f} V")
+
+
 def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
     """Run the held transient with a 100 kHz input; return the master's frequency and the THD."""
     figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop),
                            ["master.txt", "output.txt"])
-    start = spice.need(figures, "vtune_start")[0]
-    print(f"{name}: VTUNE starts at {start:.4f} V against a hold of {vtune:.4f} V", flush=True)
-    if abs(start - vtune) > HOLD_TOLERANCE:
-        raise measure.MeasureError(f"VTUNE starts at {start:.4f} V, more than 1 mV from its hold of {vtune:.4f} V")
+    check_hold(spice.need(figures, "vtune_start")[0], vtune, name)
     time, (master,) = measure.read_columns(folder / "master.txt", 1)
     frequency = measure.frequency(time, master, start=time[-1] - 10e-6)
     time, (output,) = measure.read_columns(folder / "output.txt", 1)
@@ -100,9 +104,7 @@ def small_signal(header, netlist, folder, code, vtune):
     """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
     fresh(folder, "gain.txt", "noise.txt")
     figures = spice.run(spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0)))
-    start = spice.need(figures, "vtune_op")[0]
-    if abs(start - vtune) > HOLD_TOLERANCE:
-        raise measure.MeasureError(f"the small-signal operating point has VTUNE at {start:.4f} V against a hold of {vtune:.4f} V")
+    check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
     result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}
     freq, (density,) = measure.read_columns(folder / "noise.txt", 1)

@@ -30,3 +30,11 @@ def test_clock_alternates_and_rises_in_time(tmp_path):
     assert times[-1] > 105e-6
     rises = sum(1 for _, state in rows if state == "1s")
     assert rises == 420
+
+
+def test_hold_off_by_more_than_a_millivolt_fails():
+    whole.check_hold(0.6009, 0.6, "held")
+    with pytest.raises(whole.measure.MeasureError):
+        whole.check_hold(0.6011, 0.6, "held")
+    with pytest.raises(whole.measure.MeasureError):
+        whole.check_hold(0.5989, 0.6, "small")
