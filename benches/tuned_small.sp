@@ -16,8 +16,10 @@ iref vdd iref 10u
 vclock clock_source 0 0
 rclock clock_source clock 1k
 
-* Hold the searched code and the tuning voltage
-venable enable 0 {vdd}
+* Hold the searched code and the tuning voltage, with EN low.
+* EN low keeps the master in its preset, because with EN high its DC state is the unstable centre of
+* an oscillator and the operating point failed in mismatch samples. The slave sees the same bias lines.
+venable enable 0 0
 vdone done 0 {vdd}
 vhold hold 0 {vdd}
 vcode0 code0 0 {code0*vdd}
@@ -38,9 +40,8 @@ coutn outn 0 0.5p
 * Filter
 xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
 
-* Start the amplitude loop's hold near VSS, where the leak pulls it with EN high and no oscillation.
-* Without it the operating point failed in most mismatch samples.
-.nodeset v(xdut.xcore.xl.hold)=0
+* Start the amplitude loop's hold near the level at which the preset holds it while EN is low
+.nodeset v(xdut.xcore.xl.hold)=0.8
 
 .control
 

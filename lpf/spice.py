@@ -17,6 +17,10 @@ class SimulationError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
 
 
+class OperatingPointError(SimulationError):
+    """An ngspice run whose operating point failed and went on from a transient op."""
+
+
 def environment():
     """The header and netlist that signoff wrote for this corner, and the run folder."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -68,22 +72,86 @@ def check(output, name, log):
     # Refuse a run whose operating point failed, since ngspice then goes on from a transient op
     # and every figure after it measures a wrong bias
     if match := OPERATING_POINT.search(output):
-        raise SimulationError(f"{name}: the operating point failed ('{match.group(0)}'); see {log}")
+        raise OperatingPointError(f"{name}: the operating point failed ('{match.group(0)}'); see {log}")
     if match := FATAL.search(output):
         raise SimulationError(f"{name}: '{match.group(0).strip()}'; see {log}")
 
 
-def run(path, minutes=30):
-    """Run one deck in batch mode in its own folder and return the figures it printed."""
-    path = Path(path)
+def batch(path, minutes):
+    """Run ngspice in batch mode in the deck's folder and keep its log beside the deck."""
     log = path.with_suffix(".log")
-    print(f"running {path.name}", file=sys.stderr, flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
                               timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path.name} ran over {minutes} minutes") from None
     log.write_text(done.stdout + done.stderr)
+    return done, log
+
+
+def read_solution(raw):
+    """Node voltages of an ASCII raw file that holds one operating point."""
+    lines = Path(raw).read_text().splitlines()
+    start = lines.index("Variables:") + 1
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith("Values:"))
+    names = [(line.split()[1], line.split()[2]) for line in lines[start:end]]
+    values = " ".join(lines[end + 1:]).split()[1:]
+    if len(values) != len(names):
+        raise SimulationError(f"{raw} holds {len(values)} values for {len(names)} vectors")
+    solution = {}
+    for (name, kind), value in zip(names, values):
+        if kind == "voltage" and "#" not in name:
+            solution[re.sub(r"^v\((.*)\)$", r"\1", name)] = float(value)
+    return solution
+
+
+def write_node_set(path, minutes=10):
+    """Solve the deck's operating point alone and write its node voltages as a node set beside the deck.
+
+    ngspice's gmin and source stepping give up on some mismatch samples of the whole filter, and
+    then fall back to a transient op. Its node voltages are close to the true operating point, and
+    Newton's method converges from them when they are given as a node set.
+    """
+    path = Path(path)
+    raw = path.with_name(f"{path.stem}_op.raw")
+    raw.unlink(missing_ok=True)
+    text = path.read_text()
+    control = re.compile(r"(?ms)^\.control\b.*?^\.endc\b")
+    solve = f".control\nset filetype=ascii\nop\nwrite {raw.name}\n.endc"
+    op_deck = path.with_name(f"{path.stem}_op.sp")
+    op_deck.write_text(control.sub(lambda match: solve, text, count=1))
+    print(f"running {op_deck.name}", file=sys.stderr, flush=True)
+    _, log = batch(op_deck, minutes)
+    if not raw.exists():
+        raise SimulationError(f"{op_deck.name} wrote no solution; see {log}")
+    given = set(re.findall(r"(?im)^\.nodeset\s+v\(([^)]+)\)", text))
+    solution = {node: value for node, value in read_solution(raw).items() if node not in given}
+    node_set = path.with_suffix(".nodeset")
+    node_set.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in solution.items()))
+    return node_set
+
+
+def run_solved(path, minutes=30):
+    """Run a deck, and once more from a node set of its own solution if its operating point failed."""
+    path = Path(path)
+    try:
+        return run(path, minutes)
+    except OperatingPointError:
+        print(f"{path.name}: the operating point did not converge, so solving it alone for a node set",
+              file=sys.stderr, flush=True)
+    node_set = write_node_set(path)
+    lines = path.read_text().split("\n")
+    lines.insert(3, f'.include "{node_set.name}"')
+    path.write_text("\n".join(lines))
+    print(f"{path.name}: starting again from the node set {node_set.name}", file=sys.stderr, flush=True)
+    return run(path, minutes)
+
+
+def run(path, minutes=30):
+    """Run one deck in batch mode in its own folder and return the figures it printed."""
+    path = Path(path)
+    print(f"running {path.name}", file=sys.stderr, flush=True)
+    done, log = batch(path, minutes)
     check(done.stdout + done.stderr, path.name, log)
     if done.returncode != 0:
         raise SimulationError(f"{path.name} exited with {done.returncode}; see {log}")

@@ -17,7 +17,10 @@ HOLD_TOLERANCE = 1e-3
 
 # CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
-CLOCK_CROSSING = 1.1e-9
+
+# Clock the search logic 4 ns after each CLK edge starts, as a clock buffer would. With its events
+# 1.1 ns in, just after the divider switches, ngspice stopped locks with a time step too small.
+CLOCK_LAG = 4e-9
 LOCK_STOP = 106e-6
 
 
@@ -33,7 +36,7 @@ def transient(template, name, folder, header, netlist, parameters, outputs, minu
         fresh(folder, *outputs)
         try:
             deck = spice.deck(template, name, folder, header, netlist, parameters | {"tmax": step})
-            return spice.run(deck, minutes=minutes), attempt + 1
+            return spice.run_solved(deck, minutes=minutes), attempt + 1
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(steps) - 1:
                 raise
@@ -46,12 +49,12 @@ def held_parameters(code, vtune, stop):
 
 
 def clock_stimulus(path, stop=LOCK_STOP):
-    """Write the search logic's clock: the edges of the lock deck's CLK source at half the supply, 100 ps late."""
+    """Write the search logic's clock: the lock deck's CLK edges, 4 ns after each starts."""
     lines = ["0 0s"]
     start = CLOCK_START
     while start < stop:
-        lines.append(f"{start + CLOCK_CROSSING:.12e} 1s")
-        lines.append(f"{start + CLOCK_HIGH + CLOCK_CROSSING:.12e} 0s")
+        lines.append(f"{start + CLOCK_LAG:.12e} 1s")
+        lines.append(f"{start + CLOCK_HIGH + CLOCK_LAG:.12e} 0s")
         start += CLOCK_PERIOD
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -103,7 +106,7 @@ def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
 def small_signal(header, netlist, folder, code, vtune):
     """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
     fresh(folder, "gain.txt", "noise.txt")
-    figures = spice.run(spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0)))
+    figures = spice.run_solved(spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0)))
     check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
     result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}

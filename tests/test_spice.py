@@ -75,3 +75,24 @@ def test_recovered_operating_point_passes():
 def test_time_step_stop_fails_the_run():
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         spice.check("doAnalyses: TRAN:  Timestep too small; time = 3e-06", "lock.sp", "lock.log")
+
+
+def test_failed_operating_point_is_its_own_error():
+    with pytest.raises(spice.OperatingPointError):
+        spice.check("Warning: source stepping failed\nNote: Transient op started\n", "deck.sp", "deck.log")
+
+
+def test_solution_keeps_node_voltages_only(tmp_path):
+    raw = tmp_path / "deck_op.raw"
+    raw.write_text("Title: deck\nPlotname: Operating Point\nFlags: real\nNo. Variables: 4\nNo. Points: 1\n"
+                   "Variables:\n\t0\tv(vtune)\tvoltage\n\t1\txdut.xbias.pd\tvoltage\n"
+                   "\t2\tn.xdut.xm1.nsg13_lv_nmos#SI\tvoltage\n\t3\tvsupply#branch\tcurrent\n"
+                   "Values:\n 0\t5.999e-01\n\t6.937e-01\n\t0.0\n\t-5.1e-04\n")
+    assert spice.read_solution(raw) == {"vtune": 0.5999, "xdut.xbias.pd": 0.6937}
+
+
+def test_short_solution_fails(tmp_path):
+    raw = tmp_path / "deck_op.raw"
+    raw.write_text("Variables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_solution(raw)
