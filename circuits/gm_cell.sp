@@ -7,8 +7,8 @@ XM1 DN INP S1 VSS sg13_lv_nmos w={4.2u*scale} l=2u ; narrower than a flicker opt
 XM2 DP INN S2 VSS sg13_lv_nmos w={4.2u*scale} l=2u
 
 * pair cascodes
-XM13 OUTN VNC DN VSS sg13_lv_nmos w={32u*scale} l=0.5u ng=8 ; weak inversion for a low Vdsat, VNC comes from a replica at four times this density
-XM14 OUTP VNC DP VSS sg13_lv_nmos w={32u*scale} l=0.5u ng=8
+XM13 OUTN VNC DN VSS sg13_lv_nmos w={64u*scale} l=1u ng=16 ; weak inversion for a low Vdsat, 1 um long for gain near the edge of saturation at hot, VNC comes from a replica at four times this density
+XM14 OUTP VNC DP VSS sg13_lv_nmos w={64u*scale} l=1u ng=16
 
 * split tails
 XM3 S1 IBIAS VSS VSS sg13_lv_nmos w={16u*scale} l=2u ng=8 ; 2 uA fingers as in the IBIAS diode, low Vdsat

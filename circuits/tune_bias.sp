@@ -55,8 +55,8 @@ XR7 VDD PX VSS rsil w=0.5u l=3210u ; 45 kohm, the rest of the load's Vdsat, grow
 XM18 SR IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=2 ; two tail fingers, the follower's and the stack's
 XM19 VDD VCM SR VSS sg13_lv_nmos w=0.525u l=2u ; pair finger on VCM, so SR sits on the pair's sources
 XM20 VNC PD VDD VDD sg13_lv_pmos w=3.1u l=2u ; 2 uA, a tail finger's current
-XM21 VNC VNC DR VSS sg13_lv_nmos w=1u l=0.5u ; four times the pair cascode's density, adds part of the pair's Vdsat
-XR8 DR SR VSS rsil w=0.5u l=1430u ; 20 kohm, sets the pair Vds above its saturation voltage
+XM21 VNC VNC DR VSS sg13_lv_nmos w=2u l=1u ; four times the pair cascode's density, adds part of the pair's Vdsat
+XR8 DR SR VSS rsil w=0.5u l=715u ; 10 kohm, sets the pair Vds above its saturation voltage
 
 * decouple the shared reference line
 XC4 NREF VSS cap_cmim w=36u l=36u ; 2 pF, holds NREF against the kicks of the comparator, pump and limiter gates
