@@ -24,4 +24,4 @@ The wider sense devices raise the crossover with the gain, so the margin falls w
 
 ## Still open
 
-The loop gain stays at 5.4 to 12.7 dB (runs `build/gmcell/final_gm_<corner>`), with a phase margin of at least 58.9 degrees. Raising it needs a tail with a much higher output resistance in every cell, or a CMFB amplifier with a second stage and its own compensation. The nodes sit up to 46 mV off VCM (node 1 at ff_cold) with the present gain.
+The loop gain stays at 5.4 to 12.7 dB (runs `build/gmcell/final_gm_<corner>`), with a phase margin of at least 58.9 degrees. At the crossing ss, 1.08 V, 125 C with fast passives it is only 2.5 dB (run `build/gmcell/final_x_gm_cell_ss_hot_fast_passives`). Raising it needs a tail with a much higher output resistance in every cell, or a CMFB amplifier with a second stage and its own compensation. The nodes sit up to 46 mV off VCM (node 1 at ff_cold) with the present gain.

@@ -44,7 +44,7 @@ Bench `gm_cell`, schematic, runs `build/gmcell/final_gm_<corner>` and `build/gmc
 | ff_cold | 22.5 | tail | 644 | 67.0 |
 | ff, 1.08 V, 125 C | -19.7 | NMOS cascode | 164 | |
 
-Gm/Go was 390, 499, 202, 203 and 533 before, in the same order. Gm and the supply current did not change. The V to I and the tuning range did not change (bench `tuning`, runs `build/gmcell/final_tun_<corner>`).
+Gm/Go was 390, 499, 202, 203 and 533 before, in the same order. At the other crossings (`crossings/crossings.toml`, runs `build/gmcell/final_x_gm_cell_<crossing>`) the headroom is 31.7 mV with Gm/Go 695 at ss, 1.32 V, -40 C (20.8 mV and 560 before), -18.5 mV with Gm/Go 258 at ss, 1.08 V, 125 C with fast passives (-17.9 mV and 214 before), and 56.8 mV with Gm/Go 621 at ff, 1.32 V, -40 C with slow passives (57.4 mV and 520 before). Gm and the supply current did not change. The V to I and the tuning range did not change (bench `tuning`, runs `build/gmcell/final_tun_<corner>`).
 
 ## Still open
 
