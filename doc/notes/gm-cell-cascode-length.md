@@ -46,6 +46,8 @@ Bench `gm_cell`, schematic, runs `build/gmcell/final_gm_<corner>` and `build/gmc
 
 Gm/Go was 390, 499, 202, 203 and 533 before, in the same order. At the other crossings (`crossings/crossings.toml`, runs `build/gmcell/final_x_gm_cell_<crossing>`) the headroom is 31.7 mV with Gm/Go 695 at ss, 1.32 V, -40 C (20.8 mV and 560 before), -18.5 mV with Gm/Go 258 at ss, 1.08 V, 125 C with fast passives (-17.9 mV and 214 before), and 56.8 mV with Gm/Go 621 at ff, 1.32 V, -40 C with slow passives (57.4 mV and 520 before). Gm and the supply current did not change. The V to I and the tuning range did not change (bench `tuning`, runs `build/gmcell/final_tun_<corner>`).
 
+The whole circuit at tt (bench `tuned`, schematic, run `build/gmcell/tuned_tt`) locked in 55.8 us at code 7 with VTUNE at 0.650 V. The cutoff is 1.0024 MHz, THD -51.9 dB, noise 170.0 uVrms and the supply current 0.585 mA. Both held decks started with VTUNE on its hold.
+
 ## Still open
 
 - The headroom row stays unmet at every corner. At ss_hot the tail (5.5 mV) and the cascode set it, at ff_cold the tail at VCM 0.566 V, at tt and ss_cold the load and the cascode. Only a folded cascode or a lower Vdsat device meets it at the hot corners.
