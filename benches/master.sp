@@ -51,6 +51,8 @@ save @n.xcore.xl.xpr.nsg13_lv_pmos[ids] @n.xcore.xl.xpp.nsg13_lv_pmos[ids] @n.xc
 save @n.xcore.xl.xmcl.nsg13_lv_pmos[ids] @n.xcore.xl.xmclp.nsg13_lv_pmos[ids] @n.xcore.xl.xmcln.nsg13_lv_pmos[ids]
 save @n.xcore.xl.xle1.nsg13_lv_pmos[ids] @n.xcore.xl.xlf1.nsg13_lv_pmos[ids] @n.xcore.xl.xle2.nsg13_lv_pmos[ids] @n.xcore.xl.xlf2.nsg13_lv_pmos[ids]
 save @n.xcore.xl.xpu.nsg13_lv_pmos[ids] @n.xcore.xl.xmp.nsg13_lv_pmos[ids]
+save @n.xcore.xl.xmrp.nsg13_lv_pmos[ids] @n.xcore.xl.xmrn.nsg13_lv_pmos[ids] @n.xcore.xl.xmd1.nsg13_lv_nmos[ids] @n.xcore.xl.xmd2.nsg13_lv_nmos[ids]
+save @n.xcore.xl.xmn1.nsg13_lv_nmos[ids] @n.xcore.xl.xmn2.nsg13_lv_nmos[ids] @n.xcore.xl.xmsp.nsg13_lv_nmos[ids] @n.xcore.xl.xmsn.nsg13_lv_nmos[ids]
 
 * prove the operating point at the dc supply, the one that .ac takes below
 op
@@ -119,6 +121,24 @@ let cm2_mv = cm2_v * 1e3
 print cm1_mv cm2_mv
 let cm_offset_mv = (abs(cm1_mv) + abs(cm2_mv) + abs(abs(cm1_mv) - abs(cm2_mv))) / 2
 print cm_offset_mv
+
+* limiter's net current into node 1, returns less sinks, which moves node 1's common mode
+let damping_in = abs(@n.xcore.xl.xpp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpn.nsg13_lv_pmos[ids]) - abs(@n.xcore.xl.xmd1.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmd2.nsg13_lv_nmos[ids])
+let control_in = abs(@n.xcore.xl.xmrp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmrn.nsg13_lv_pmos[ids]) - abs(@n.xcore.xl.xmn1.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmn2.nsg13_lv_nmos[ids])
+let kick_in = - abs(@n.xcore.xl.xmsp.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmsn.nsg13_lv_nmos[ids])
+meas tran damping_in_a avg damping_in from=25u to=30u
+meas tran control_in_a avg control_in from=25u to=30u
+meas tran kick_in_a avg kick_in from=25u to=30u
+let limiter_damping_na = damping_in_a * 1e9
+let limiter_control_na = control_in_a * 1e9
+let limiter_kick_na = kick_in_a * 1e9
+print limiter_damping_na limiter_control_na limiter_kick_na
+
+* common mode of the slave integrator's output, a single cell on its node like master node 2
+let cms = (v(s1p) + v(s1n)) / 2 - v(vcm)
+meas tran cms_v avg cms from=25u to=30u
+let cms_mv = cms_v * 1e3
+print cms_mv
 
 * first time at 90 % of the final amplitude
 let threshold = 0.45 * (vd_max - vd_min)

@@ -34,11 +34,11 @@ XMCLN SCN PR VDD VDD sg13_lv_pmos w=3u l=1u ng=3
 * threshold detector on node 1, degenerated so the threshold follows an IBIAS current on rsil
 XD1A D1A P SE1 VSS sg13_lv_nmos w=4u l=1u ; its 2/gm, about 190 kohm at tt, adds to the resistor
 XD1B D1B N SF1 VSS sg13_lv_nmos w=4u l=1u
-XRE1 SE1 SF1 VSS rsil w=0.5u l=4000u ; 56 kohm, threshold about 60 mV with 0.25 uA of excess
+XRE1 SE1 SF1 VSS rsil w=0.5u l=4000u ; 56 kohm, threshold about 55 mV with 0.225 uA of excess
 XTE1 SE1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ; 1 uA
 XTF1 SF1 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
-XLE1 D1A PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5 ; 1.25 uA, the drain falls once its side passes the threshold
-XLF1 D1B PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+XLE1 D1A PR VDD VDD sg13_lv_pmos w=4.9u l=4u ng=5 ; 1.225 uA, sets the threshold so the amplitude sits mid-window over the corners
+XLF1 D1B PR VDD VDD sg13_lv_pmos w=4.9u l=4u ng=5
 
 * threshold detector on node 2, in quadrature with node 1
 XD2A D2A QP SE2 VSS sg13_lv_nmos w=4u l=1u
@@ -46,8 +46,8 @@ XD2B D2B QN SF2 VSS sg13_lv_nmos w=4u l=1u
 XRE2 SE2 SF2 VSS rsil w=0.5u l=4000u
 XTE2 SE2 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
 XTF2 SF2 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=2
-XLE2 D2A PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
-XLF2 D2B PR VDD VDD sg13_lv_pmos w=5u l=4u ng=5
+XLE2 D2A PR VDD VDD sg13_lv_pmos w=4.9u l=4u ng=5
+XLF2 D2B PR VDD VDD sg13_lv_pmos w=4.9u l=4u ng=5
 
 * pump the hold up while any side is past the threshold
 XPU PUMP PR VDD VDD sg13_lv_pmos w=2u l=4u ng=2 ; 0.5 uA
@@ -60,14 +60,14 @@ XS2B HOLD D2B PUMP VDD sg13_lv_pmos w=1u l=0.5u
 XLK HOLD IBIAS VSS VSS sg13_lv_nmos w=0.3u l=6u ; about 0.1 uA, a fifth of the pump, so the sides pass the threshold near their peaks only
 
 * proportional and integral hold, referred to VDD so that the pair starts off at power-up
-XRZ HOLD HOLDC VSS rsil w=0.5u l=7100u ; 100 kohm, the proportional step, damps the envelope loop
+XRZ HOLD HOLDC VSS rsil w=0.5u l=14200u ; 200 kohm, the proportional step, damps the envelope loop
 XCH VDD HOLDC cap_cmim w=58u l=58u ; 5 pF, integral
 XCF VDD HOLD cap_cmim w=26u l=26u ; 1 pF, filters the pump pulses
 
 * preset the hold near its operating point until the kick is armed
-XMP PRESET PRESET VDD VDD sg13_lv_pmos w=34u l=2u ng=17 ; 4.25 times XMC, so 5 uA gives the gate of 1.2 uA in XMC
-XSP HOLD ARMED PRESET VDD sg13_lv_pmos w=2u l=0.13u
-XSPI PRESET DLY1 SPI VSS sg13_lv_nmos w=1u l=0.13u ; the preset current flows only while presetting
+XMP PRESET PRESET VDD VDD sg13_lv_pmos w=16u l=2u ng=8 ; twice XMC, so 5 uA gives the gate of 2.5 uA in XMC
+XSP HOLDC ARMED PRESET VDD sg13_lv_pmos w=2u l=0.13u ; on the integral node, since a preset of HOLD alone let it follow HOLDC up by 50 mV at release
+XSPI PRESET ARMEDB SPI VSS sg13_lv_nmos w=1u l=0.13u ; the preset current flows only while presetting
 XMPI SPI NREF VSS VSS sg13_lv_nmos w=1u l=2u ; 5 uA, sets the hold within about 1 us
 
 * power-on window, bootstrapped high by its capacitor
@@ -91,6 +91,10 @@ XDL1N DLY1 TRIG SDLY1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XDL1S SDLY1 NREF VSS VSS sg13_lv_nmos w=0.3u l=10u ; starved, about 0.3 uA
 XARMP ARMED DLY1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XARMN ARMED DLY1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* stop the preset current one gate after the preset switch opens
+XARMBP ARMEDB ARMED VDD VDD sg13_lv_pmos w=1u l=0.13u ; from the slow ramp on DLY1 the hold followed the falling preset current up by 50 mV
+XARMBN ARMEDB ARMED VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pulse width
 XCD2 DLY2 VDD cap_cmim w=20u l=20u ; 0.6 pF

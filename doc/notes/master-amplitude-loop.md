@@ -9,10 +9,10 @@ The limiter now holds the master's amplitude with a loop instead of a fixed rati
 | Damping | XMD1, XMD2, XRD, XTD1, XTD2 and their return XPP, XPN | a linear load of about 7 uS on node 1, so the controlled pair works against a known conductance and the loop gain does not follow the cells' Go |
 | Negative conductance | XMN1, XMN2, tail XTN from XMCD | weak-inversion cross-coupled pair on the control current |
 | Control current | XMC and the returns XMRP, XMRN on the hold gate, each behind a limiter XMCL, XMCLP, XMCLN | the returns are half of XMC each, so the pair's current leaves the node's common mode alone; short limiters from the PMOS line bound the current at about 6 uA, which keeps the operating point without oscillation solvable |
-| Detector | XD1A to XLF1 on node 1, XD2A to XLF2 on node 2 | degenerated pairs with 1 uA tails and 56 kohm; a drain falls once its side's current passes its 1.25 uA load, that is when the node's differential voltage passes about 0.25 uA times (56 kohm plus 2/gm) |
+| Detector | XD1A to XLF1 on node 1, XD2A to XLF2 on node 2 | degenerated pairs with 1 uA tails and 56 kohm; a drain falls once its side's current passes its 1.225 uA load, that is when the node's differential voltage passes about 0.225 uA times (56 kohm plus 2/gm) |
 | Pump and leak | XPU with XS1A to XS2B, XLK | 0.5 uA into the hold while any side is past the threshold, about 0.1 uA out of it always |
-| Hold | XRZ 100 kohm, XCH 5 pF, XCF 1 pF, all referred to VDD | integral action on XCH, proportional step on XRZ; referred to VDD so the control current starts at zero with the supply |
-| Preset | XMP, XSP, XSPI, XMPI | while the kick is not yet armed (power-up or EN), 5 uA from NREF sets the hold to the gate of 1.2 uA in XMC |
+| Hold | XRZ 200 kohm, XCH 5 pF, XCF 1 pF, all referred to VDD | integral action on XCH, proportional step on XRZ; referred to VDD so the control current starts at zero with the supply |
+| Preset | XMP, XSP, XSPI, XMPI, XARMBP, XARMBN | while the kick is not yet armed (power-up or EN), 5 uA from NREF sets the integral node HOLDC to the gate of 2.5 uA in XMC; the current stops one gate after the switch opens |
 
 Four detector sides see four peaks a period. The pump's duty settles at the leak-to-pump ratio, about a fifth, so each side passes the threshold only near its peak and the amplitude sits a few percent above the threshold.
 
@@ -79,3 +79,17 @@ The figures above were taken with the gm cell as it was before its cascode gates
 | ff_cold | 137.9 | 0.00 | 1.9 | 63.1 | -0.29 |
 
 The ff_cold error fell from -5.95 % to -0.29 %, which supports the common-mode cause named above. ss_hot still overshoots, and the common mode is now off by more than 10 mV at tt, ff_hot and ff_cold, where node 2 follows the cells' weak CMFB loop.
+
+## With the preset on the integral node and a 200 kohm zero
+
+The preset now sets the integral node at 2.5 uA and the zero resistor is 200 kohm, as the notes on the preset's release and on the envelope loop's damping describe. The detector loads are 1.225 uA, which moves the amplitude down by about 7 % to centre it in the window. Bench `master` on the schematic, runs `build/master/final_<corner>`. Every operating point converged.
+
+| Corner | Amplitude (mVpp) | Drift in 5 us (%) | Start (us) | Common mode (mV) | Error against Gm/C (%) | Envelope 5, 10, 15 us (mVpp) |
+|---|---|---|---|---|---|---|
+| tt | 136.7 | -0.00 | 1.8 | 22.2 | -0.08 | 137.8, 136.8, 136.7 |
+| ss_cold | 111.9 | -0.00 | 2.3 | 5.7 | -0.13 | 112.7, 112.0, 111.9 |
+| ff_hot | 154.3 | -0.02 | 1.7 | 28.9 | -1.34 | 155.2, 154.6, 154.4 |
+| ss_hot | 149.3 | -0.02 | 2.6 | 6.7 | +0.03 | 168.4, 150.5, 149.9 |
+| ff_cold | 131.1 | -0.00 | 1.6 | 63.1 | -0.22 | 131.7, 131.1, 131.1 |
+
+Start, amplitude and drift hold at every corner. The common mode and the error at ff_hot are open, as the notes on the master's common mode and on its error at ff_hot describe.
