@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check crossings
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check layout-picture crossings
 
 all: rtl
 
@@ -60,18 +60,24 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILD := build/layout
 
-# Draw the core in Magic from the kit's generators
+# Draw the core in Magic from the kit's generators, and gather its schematic for LVS
 layout:
 	mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	layout/schematic.sh $(LAYOUT_BUILD)/core.sp
 
-# Check each drawn cell in KLayout, then extract the integrator and compare it
+# Check the integrator and the core in KLayout, then extract the core and compare it in netgen
 layout-check: layout
-	@for cell in cap_array gm_cell integrator core; do \
+	@for cell in integrator core; do \
 		layout/drc.sh $(LAYOUT_BUILD)/$$cell.gds $$cell || exit 1; \
 	done
-	LAYOUT_CELL=integrator LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_BUILD)/extract.log 2>&1
-	layout/lvs.sh
+	LAYOUT_CELL=core LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_BUILD)/extract.log 2>&1
+	layout/lvs.sh core
+
+# Draw the picture of the core for the README
+PYTHON_EXE ?= python3
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/core.gds doc/core_layout.png 900
 
 pending:
 	@echo "Open items (signoff/pending):"

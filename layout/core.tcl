@@ -96,6 +96,7 @@ proc terminals {cell} {
 # the odd ones, carried below the device on metal2 and strapped there, so that
 # narrow devices fit. The gate bar sits above the pads, clear of the columns.
 proc mos {parent gencell x y args} {
+    global gate_lift
     set cell [generate $gencell {*}$args topc 1 botc 0 conn_gates 1 viagate 0]
     lassign [terminals $cell] xs ylo yhi padx1 padlo padx2 padhi
     load $parent -silent
@@ -105,8 +106,15 @@ proc mos {parent gencell x y args} {
     set i 0
     foreach cx $xs {
         set cx [expr {$x + $cx}]
+        # Widen the metal1 of a narrow device's columns to the minimum area
+        if {$yhi - $ylo < 0.4} {
+            rect m1 [expr {$cx - 0.15}] [expr {$y + $ylo - 0.35}] [expr {$cx + 0.15}] [expr {$y + $yhi}]
+        }
+        if {$yhi - $ylo < 0.75 && $i % 2 == 0} {
+            rect m2 [expr {$cx - 0.1}] [expr {$dy - 0.4}] [expr {$cx + 0.1}] [expr {$dy + 0.4}]
+        }
         if {$i % 2} {
-            rect m2 [expr {$cx - 0.1}] [expr {$sy - 0.15}] [expr {$cx + 0.1}] [expr {$y + $ylo + 0.05}]
+            rect m2 [expr {$cx - 0.1}] [expr {$sy - 0.25}] [expr {$cx + 0.1}] [expr {$y + $ylo + 0.05}]
             rect via2 [expr {$cx - 0.1}] [expr {$sy - 0.15}] [expr {$cx + 0.1}] [expr {$sy + 0.15}]
         } else {
             rect via2 [expr {$cx - 0.1}] [expr {$dy - 0.15}] [expr {$cx + 0.1}] [expr {$dy + 0.15}]
@@ -114,20 +122,29 @@ proc mos {parent gencell x y args} {
         incr i
     }
     set left [expr {$x + [lindex $xs 0] - 0.1}]
-    set right [expr {$x + [lindex $xs end] + 0.1}]
+    set right [expr {$x + [lindex $xs [expr {[llength $xs] % 2 ? "end" : "end-1"}]] + 0.1}]
     set sleft [expr {$x + [lindex $xs 1] - 0.1}]
     set sright [expr {$x + [lindex $xs [expr {[llength $xs] % 2 ? "end-1" : "end"}]] + 0.1}]
     set right [expr {max($right, $left + 0.6)}]
     set sright [expr {max($sright, $sleft + 0.6)}]
     rect m3 $left [expr {$dy - 0.15}] $right [expr {$dy + 0.15}]
     rect m3 $sleft [expr {$sy - 0.15}] $sright [expr {$sy + 0.15}]
-    set gy1 [expr {$y + $padhi + 0.25}]; set gy2 [expr {$y + $padhi + 0.55}]
+    set gy1 [expr {$y + $padhi + 0.25 + $gate_lift}]; set gy2 [expr {$y + $padhi + 0.55 + $gate_lift}]
     set gr [expr {$x + $padx2}]
     set gx [expr {$gr - 0.9}]
     rect m1 [expr {$gr - 0.35}] [expr {$y + $padlo}] $gr [expr {$gy2 + 0.05}]
     rect via1 [expr {$gr - 0.3}] $gy1 $gr $gy2
-    rect m2 [expr {$gx - 0.05}] $gy1 $gr $gy2
-    rect via2 $gx $gy1 [expr {$gx + 0.2}] $gy2
+
+    # Take the gate right of the pad in rows, clear of the drain's column
+    if {$gate_lift > 0} {
+        set gx [expr {$gr + 0.3}]
+        rect m2 [expr {$gr - 0.35}] $gy1 [expr {$gr + 0.55}] $gy2
+        rect via2 $gx $gy1 [expr {$gx + 0.2}] $gy2
+        rect m3 [expr {$gx - 0.05}] [expr {$gy1 - 0.05}] [expr {$gx + 0.55}] [expr {$gy2 + 0.05}]
+    } else {
+        rect m2 [expr {$gx - 0.05}] $gy1 $gr $gy2
+        rect via2 $gx $gy1 [expr {$gx + 0.2}] $gy2
+    }
     set gy [expr {($gy1 + $gy2) / 2}]
     return [dict create drain [list $left $dy $right] source [list $sleft $sy $sright] \
         gate [list [expr {$gx + 0.1}] $gy] gy1 $gy1 gy2 $gy2 gx $gx \
@@ -142,8 +159,414 @@ proc stack {x y} {
     }
 }
 
+# Read the instances of one circuit file
+# Sizes come from circuits/, so that a size change there needs no edit here.
+proc circuit {name} {
+    global circuit_cache circuits
+    if {[info exists circuit_cache($name)]} {
+        return $circuit_cache($name)
+    }
+    set file [open $circuits/$name.sp]
+    set text [read $file]
+    close $file
+    set result {}
+    foreach line [split $text "\n"] {
+        regsub {\s+[;$](\s.*)?$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set nets {}
+        set params {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        dict set result [lindex $words 0] [list $nets $model $params]
+    }
+    set circuit_cache($name) $result
+    return $result
+}
+
+# Evaluate a size in um, scale 1
+proc microns {text} {
+    set text [string trim $text "{}"]
+    regsub -all {\mscale\M} $text 1 text
+    regsub -all {([0-9.]+)u\M} $text {\1} text
+    regsub -all {([0-9.]+)f\M} $text {(\1e-15)} text
+    regsub -all {([0-9.]+)p\M} $text {(\1e-12)} text
+    return [expr "double($text)"]
+}
+
+# Look up one instance: nets, model, finger width, length and fingers
+proc device {name instance} {
+    lassign [dict get [circuit $name] $instance] nets model params
+    set fingers 1
+    if {[dict exists $params ng]} {
+        set fingers [dict get $params ng]
+    }
+    set w [microns [dict get $params w]]
+    set l [microns [dict get $params l]]
+    return [list $nets $model [format %.3f [expr {$w / $fingers}]] $l $fingers]
+}
+
+# Read a parameter of a subcircuit line or an instance in farads
+proc farads {name pattern key} {
+    global circuits
+    set file [open $circuits/$name.sp]
+    set text [read $file]
+    close $file
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase $pattern $line] && [regexp -nocase "\\m$key=(\\S+)" $line -> value]} {
+            return [microns $value]
+        }
+    }
+    error "no $key in $name"
+}
+# Row router
+# Each terminal is a point on metal3 with a side, up or down. A metal4 stub
+# runs from it to its net's metal5 track in the channel on that side, and every
+# track runs left to its net's metal4 bus line. Up stubs take the lower tracks
+# and down stubs the upper ones, a net used both ways getting one of each, so
+# that stubs from the two rows of a channel never meet.
+proc terminal {net x y side} {
+    global terminals
+    lappend terminals [list $net $x $y $side]
+}
+
+# Climb from metal1 to a metal3 terminal
+proc climb {x y net side} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
+    rect via2 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
+    rect m3 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 1.35}] [expr {$y + 0.15}]
+    terminal $net [expr {$x + 1.2}] $y $side
+}
+
+# Rename a net of a circuit to the block's name
+proc rename {net} {
+    global renames
+    if {[dict exists $renames $net]} {
+        return [dict get $renames $net]
+    }
+    return $net
+}
+
+# Nets of one row entry
+proc entry_nets {entry tap} {
+    lassign $entry kind name instance
+    switch $kind {
+        mos {
+            lassign [device $name $instance] nets
+            return [lmap net [lrange $nets 0 2] {rename $net}]
+        }
+        dummy {
+            return [list $tap]
+        }
+        res - cap {
+            lassign [dict get [circuit $name] $instance] nets
+            return [lmap net [lrange $nets 0 1] {rename $net}]
+        }
+        floor {
+            return [list [lindex $entry 1] VSS]
+        }
+    }
+}
+
+# Height of one row entry
+proc entry_height {entry} {
+    global segment_max
+    lassign $entry kind name instance
+    switch $kind {
+        mos - dummy {
+            return [lindex [device $name $instance] 2]
+        }
+        res {
+            lassign [dict get [circuit $name] $instance] nets model params
+            set l [microns [dict get $params l]]
+            return [expr {$l / [segments $l] + 1.0}]
+        }
+        cap {
+            lassign [dict get [circuit $name] $instance] nets model params
+            set l [microns [dict get $params l]]
+            return [expr {$l / ceil($l / 30.0) + 8.0}]
+        }
+        floor {
+            return [expr {[lindex $entry 3] + 8.0}]
+        }
+    }
+}
+
+# Segments of a resistor, an even count so both ends sit at the bottom
+proc segments {l} {
+    global segment_max
+    return [expr {2 * int(ceil($l / $segment_max / 2.0))}]
+}
+
+# Place a straight rsil in segments joined by metal2 jumpers
+# Magic extracts its own snake rsil with both ends on one node, so the
+# resistor is straight segments in series.
+proc resistor {cell x y w l plus minus} {
+    global resistor_pitch
+    set count [segments $l]
+    set length [format %.2f [expr {$l / $count}]]
+    set segment [generate rsil w $w l $length bar 0 guard 0]
+    load $cell -silent
+    set pitch [expr {$w + $resistor_pitch}]
+    set x [expr {$x + 0.5}]
+    for {set i 0} {$i < $count} {incr i} {
+        place $segment [expr {$x + $i * $pitch}] $y
+    }
+    set end [expr {$length / 2 + 0.2}]
+    set half [expr {$w / 2 - 0.07}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set py [expr {$y + ($i % 2 ? -$end : $end)}]
+        set px [expr {$x + $i * $pitch}]
+        rect m2 [expr {$px - $half}] [expr {$py - 0.1}] [expr {$px + $pitch + $half}] [expr {$py + 0.1}]
+    }
+    set py [expr {$y - $end}]
+    foreach {i net} [list 0 $plus [expr {$count - 1}] $minus] {
+        set px [expr {$x + $i * $pitch}]
+        rect m2 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$py + 0.25}]
+        rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
+        terminal $net [expr {$px + 0.6}] $py down
+    }
+    return [list [expr {$x + ($count - 1) * $pitch + 1.0}] [expr {$y - $end - 0.4}] [expr {$y + $end + 0.4}]]
+}
+
+# Place one cap_cmim and bring both plates down to metal3 terminals
+# The top plate leaves on TopMetal1 and drops through a via stack outside the
+# bottom plate, which leaves on Metal5.
+proc capacitor {cell x y w l plus minus} {
+    set unit [generate cap_cmim w $w l $l]
+    load $cell -silent
+    set cx [expr {$x + $w / 2 + 0.6}]
+    place $unit $cx $y
+    set edge [expr {$y - $l / 2 - 0.6}]
+    set py [expr {$edge - 3.0}]
+    set tx [expr {$cx - $w / 4}]
+    set bx [expr {$cx + $w / 4}]
+    rect m6 [expr {$tx - 1.5}] [expr {$py - 1.5}] [expr {$tx + 1.5}] [expr {$y}]
+    rect m5 [expr {$tx - 1.5}] [expr {$py - 1.5}] [expr {$tx + 1.5}] [expr {$py + 1.5}]
+    rect via5 [expr {$tx - 1.0}] [expr {$py - 1.0}] [expr {$tx + 1.0}] [expr {$py + 1.0}]
+    rect via4 [expr {$tx - 0.5}] [expr {$py - 0.5}] [expr {$tx + 0.5}] [expr {$py + 0.5}]
+    rect via3 [expr {$tx - 0.5}] [expr {$py - 0.5}] [expr {$tx + 0.5}] [expr {$py + 0.5}]
+    rect m5 [expr {$bx - 0.5}] [expr {$py - 0.5}] [expr {$bx + 0.5}] [expr {$edge + 0.1}]
+    rect via4 [expr {$bx - 0.5}] [expr {$py - 0.5}] [expr {$bx + 0.5}] [expr {$py + 0.5}]
+    rect via3 [expr {$bx - 0.5}] [expr {$py - 0.5}] [expr {$bx + 0.5}] [expr {$py + 0.5}]
+    terminal $plus $tx $py down
+    terminal $minus $bx $py down
+    return [list [expr {$x + $w + 1.2}] [expr {$py - 1.2}] [expr {$edge + $l + 1.2}]]
+}
+
+# Place one row of entries and record its terminals
+# An entry is {mos CIRCUIT INSTANCE}, {dummy CIRCUIT INSTANCE} for one finger
+# of that size with every terminal on the rail, {res CIRCUIT INSTANCE},
+# {cap CIRCUIT INSTANCE} or {floor SIDE W L}.
+proc row {cell y entries tap height} {
+    global x_devices device_gap
+    set x [expr {$x_devices + 2.5}]
+    set bottom 1e9; set top -1e9
+    foreach entry $entries {
+        lassign $entry kind name instance
+        if {$kind in {mos dummy}} {
+            lassign [device $name $instance] nets gencell w l nf
+            if {$kind eq "dummy"} {
+                set nf 1
+                set nets [list $tap $tap $tap]
+            }
+            lassign [lmap net $nets {rename $net}] drain gate source
+            set half [expr {$nf * ($l + 0.38) / 2 + 0.6}]
+            set x [expr {$x + $half}]
+            set t [mos $cell $gencell $x [expr {$y - $height / 2 + $w / 2}] w $w l $l nf $nf]
+            lassign [dict get $t drain] dl dy dr
+            lassign [dict get $t source] sl sy sr
+            terminal $drain [expr {$dl + 0.15}] $dy up
+            terminal $source [expr {$sr - 0.15}] $sy down
+            set gx [dict get $t gx]
+            terminal $gate [expr {$gx + 0.35}] [expr {([dict get $t gy1] + [dict get $t gy2]) / 2}] up
+            set bottom [expr {min($bottom, [dict get $t bottom])}]
+            set top [expr {max($top, [dict get $t top])}]
+            set x [expr {$x + $half + $device_gap}]
+            continue
+        }
+        if {$kind eq "floor"} {
+            lassign $entry kind side w l
+            set extent [capacitor $cell $x $y $w $l $side VSS]
+        } else {
+            lassign [dict get [circuit $name] $instance] nets model params
+            lassign [lmap net [lrange $nets 0 1] {rename $net}] plus minus
+            set w [microns [dict get $params w]]
+            set l [microns [dict get $params l]]
+            if {$kind eq "res"} {
+                set extent [resistor $cell $x $y $w $l $plus $minus]
+            } else {
+                # Split a capacitor over the generator's 30 um into equal units
+                set split [expr {int(ceil(max($w, $l) / 30.0))}]
+                set uw [format %.2f [expr {$w / $split}]]
+                set ul [format %.2f [expr {$l / $split}]]
+                for {set k 0} {$k < $split * $split} {incr k} {
+                    set extent [capacitor $cell $x $y $uw $ul $plus $minus]
+                    set x [expr {[lindex $extent 0] + $device_gap + 1.0}]
+                }
+            }
+        }
+        lassign $extent x low high
+        set bottom [expr {min($bottom, $low)}]
+        set top [expr {max($top, $high)}]
+        set x [expr {$x + $device_gap + 1.0}]
+    }
+
+    # Tie the body along the row's bottom edge
+    set ty [expr {$bottom - 1.2}]
+    if {$tap eq "VSS"} {
+        rect ptap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
+        rect ptapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
+    } else {
+        rect ntap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
+        rect ntapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
+        rect nwell [expr {$x_devices - 1.5}] [expr {$ty - 1.4}] [expr {$x + 1.0}] [expr {$top + 1.0}]
+    }
+    climb $x_devices $ty $tap down
+    return [list [expr {$ty - 0.6}] $top $x]
+}
+
+# Draw the channels between rows
+proc channels {edges bus_x} {
+    global terminals
+    set result {}
+    for {set c 0} {$c < [llength $edges] - 1} {incr c} {
+        set low [lindex $edges $c 1]
+        set high [lindex $edges [expr {$c + 1}] 0]
+        set ups {}; set downs {}
+        foreach t $terminals {
+            lassign $t net x y side
+            if {$side eq "up" && $y < $low + 0.5 && $y > [lindex $edges $c 0]} {lappend ups $t}
+            if {$side eq "down" && $y > $high - 0.5 && $y < [lindex $edges [expr {$c + 1}] 1]} {lappend downs $t}
+        }
+        set order {}
+        foreach net [lsort -unique [lmap t $ups {lindex $t 0}]] {lappend order $net/up}
+        foreach net [lsort -unique [lmap t $downs {lindex $t 0}]] {lappend order $net/down}
+        set k 0
+        foreach key $order {
+            set track($key) [expr {$low + 1.2 + 1.4 * $k}]
+            incr k
+        }
+        if {$high < $low + 1.2 + 1.4 * $k} {
+            error "channel $c holds $k tracks in [expr {$high - $low}] um"
+        }
+        foreach t [concat $ups $downs] {
+            lassign $t net x y side
+            set key $net/$side
+            set ty $track($key)
+            rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect m4 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
+            rect via4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+            if {![info exists reach($key)] || $x > $reach($key)} {set reach($key) $x}
+        }
+        foreach key $order {
+            set bx [dict get $bus_x [lindex [split $key /] 0]]
+            set ty $track($key)
+            rect m5 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$reach($key) + 0.3}] [expr {$ty + 0.3}]
+            rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
+        }
+        array unset track
+        array unset reach
+        lappend result [list $c $order]
+    }
+    return $result
+}
+
+# Draw one block of rows with its bus lines on the left
+# Rows are {TAP GAP ENTRIES} from the bottom, GAP being the channel below the
+# row. Returns the bus line of each net and the block's top.
+proc block {cell rows ports names} {
+    global terminals x_devices renames out
+    say "$cell: rows"
+    set renames $names
+    load $cell -silent
+    set terminals {}
+
+    # Collect the nets for the bus lines
+    set nets {VSS VDD}
+    foreach {tap gap entries} $rows {
+        foreach entry $entries {
+            foreach net [entry_nets $entry $tap] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+    }
+    set bus_x {}
+    set i 0
+    foreach net $nets {
+        dict set bus_x $net [expr {1.0 + 1.6 * $i}]
+        incr i
+    }
+    set x_devices [expr {1.0 + 1.6 * [llength $nets] + 3.0}]
+
+    # Place the rows
+    set edges {{-100 0}}
+    set y 0
+    foreach {tap gap entries} $rows {
+        set height 0
+        foreach entry $entries {
+            set height [expr {max($height, [entry_height $entry])}]
+        }
+        set y [expr {$y + $gap + $height / 2}]
+        set edge [row $cell $y $entries $tap $height]
+        lappend edges $edge
+        set y [lindex $edge 1]
+        say "$cell: row of [llength $entries] entries placed, [format %.1f [lindex $edge 2]] um wide"
+    }
+    lappend edges [list [expr {$y + 40.0}] [expr {$y + 100}]]
+
+    # Wire the channels and the bus lines
+    foreach channel [channels $edges $bus_x] {
+        say "$cell: channel [lindex $channel 0] holds [llength [lindex $channel 1]] tracks"
+    }
+    set top_y [lindex $edges end 0]
+    foreach net $nets {
+        set bx [dict get $bus_x $net]
+        rect m4 [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] $top_y
+        box values [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] 1
+        label $net FreeSans 0.5 0 0 0 c m4
+        if {$net in $ports} {
+            port make
+        }
+    }
+    select top cell
+    set width [lindex [box values] 2]
+    say "$cell: [box width] x [box height] um, [llength $nets] nets"
+    cellname filepath $cell $out
+    writeall force $cell
+    gds write $out/$cell.gds
+    return [list $bus_x $top_y $width]
+}
 set scratch 0
+set gate_lift 0.0
 load scratch -silent
+
+# Sizes and spacing
+set circuits [expr {[info exists env(LAYOUT_CIRCUITS)] ? $env(LAYOUT_CIRCUITS) : "circuits"}]
+set segment_max 100.0
+set resistor_pitch 1.5
+set device_gap 1.6
+
+# Read the capacitor values from the schematic
+# The drawn integrator carries the master's floor. The slave's extra floor,
+# cload a side, is drawn beside it in the core, so the three integrators stay
+# one cell.
+set cfloat [farads integrator {^\.subckt integrator} cfloat]
+set cfloor [farads integrator {^\.subckt integrator} cfloor]
+set cload [farads core {^XM1 } cload]
+set float_cell [expr {$cfloat / 2}]
+set floor_cell [expr {($cfloor - $cload) / 2}]
+say "floating cell [expr {$float_cell * 1e12}] pF, floor cell [expr {$floor_cell * 1e12}] pF, slave floor [expr {$cload * 1e15}] fF a side"
 
 # Draw the capacitor array with the bank switches
 say "step 1: capacitor array"
@@ -159,8 +582,8 @@ set x0 40.0
 # The floating pair and the floor are split in two cells each, width kept at the
 # bank's unit so that the array stays regular.
 set cell_bank [generate cap_cmim w $unit l $unit]
-set cell_float [generate cap_cmim w $unit l [format %.2f [expr {0.95e-12 / 1.5e-15 / $unit}]]]
-set cell_floor [generate cap_cmim w $unit l [format %.2f [expr {0.75e-12 / 1.5e-15 / $unit}]]]
+set cell_float [generate cap_cmim w $unit l [format %.2f [expr {$float_cell / 1.5e-15 / $unit}]]]
+set cell_floor [generate cap_cmim w $unit l [format %.2f [expr {$floor_cell / 1.5e-15 / $unit}]]]
 load cap_array -silent
 
 # Rows from the bottom, four units a row, P column then N column
@@ -223,9 +646,9 @@ foreach row $rows {
             if {$cell eq $cell_bank} {
                 set edge [expr {$cy - $unit / 2 - 0.6}]
             } elseif {$cell eq $cell_float} {
-                set edge [expr {$cy - 0.95e-12 / 1.5e-15 / $unit / 2 - 0.6}]
+                set edge [expr {$cy - $float_cell / 1.5e-15 / $unit / 2 - 0.6}]
             } else {
-                set edge [expr {$cy - 0.75e-12 / 1.5e-15 / $unit / 2 - 0.6}]
+                set edge [expr {$cy - $floor_cell / 1.5e-15 / $unit / 2 - 0.6}]
             }
             if {![dict exists $tracks $bottom]} {
                 dict set tracks $bottom [dict size $tracks]
@@ -325,229 +748,36 @@ if {$stop < 2} {
     quit -noprompt
 }
 
-# Row router
-# Each terminal is a point on metal3 with a side, up or down. A metal4 stub
-# runs from it to its net's metal5 track in the channel on that side, and every
-# track runs left to its net's metal4 bus line. Up stubs take the lower tracks
-# and down stubs the upper ones, a net used both ways getting one of each, so
-# that stubs from the two rows of a channel never meet.
-proc terminal {net x y side} {
-    global terminals
-    lappend terminals [list $net $x $y $side]
-}
-
-# Climb from metal1 to a metal3 terminal
-proc climb {x y net side} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
-    rect via2 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
-    rect m3 [expr {$x + 0.45}] [expr {$y - 0.15}] [expr {$x + 1.35}] [expr {$y + 0.15}]
-    terminal $net [expr {$x + 1.2}] $y $side
-}
-
-# Place one row of devices and record its terminals
-# A device is {gencell w l nf drain gate source}; w is one finger's width.
-proc row {cell y devices tap} {
-    global x_devices
-    set x $x_devices
-    set bottom 1e9; set top -1e9
-    foreach device $devices {
-        lassign $device gencell w l nf drain gate source
-        set half [expr {$nf * ($l + 0.38) / 2 + 0.6}]
-        set x [expr {$x + $half}]
-        set t [mos $cell $gencell $x $y w $w l $l nf $nf]
-        lassign [dict get $t drain] dl dy dr
-        lassign [dict get $t source] sl sy sr
-        terminal $drain [expr {$dl + 0.15}] $dy up
-        terminal $source [expr {$sr - 0.15}] $sy down
-        set gx [dict get $t gx]
-        rect m3 [expr {$gx - 0.6}] [dict get $t gy1] [expr {$gx + 0.2}] [dict get $t gy2]
-        rect m3 [expr {$gx - 0.6}] [expr {[dict get $t gy1] - 0.05}] [expr {$gx - 0.3}] [expr {[dict get $t gy2] + 0.05}]
-        terminal $gate [expr {$gx - 0.45}] [expr {([dict get $t gy1] + [dict get $t gy2]) / 2}] up
-        set bottom [expr {min($bottom, [dict get $t bottom])}]
-        set top [expr {max($top, [dict get $t top])}]
-        set x [expr {$x + $half + 1.2}]
-    }
-
-    # Tie the body along the row's bottom edge
-    set ty [expr {$bottom - 1.2}]
-    if {$tap eq "VSS"} {
-        rect ptap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
-        rect ptapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
-    } else {
-        rect ntap [expr {$x_devices - 0.5}] [expr {$ty - 0.4}] $x [expr {$ty + 0.4}]
-        rect ntapc [expr {$x_devices - 0.3}] [expr {$ty - 0.2}] [expr {$x - 0.2}] [expr {$ty + 0.2}]
-        rect nwell [expr {$x_devices - 1.5}] [expr {$ty - 1.4}] [expr {$x + 1.0}] [expr {$top + 1.0}]
-    }
-    climb $x_devices $ty $tap down
-    return [list [expr {$ty - 0.6}] $top $x]
-}
-
-# Draw the channels between rows
-proc channels {edges bus_x} {
-    global terminals
-    set result {}
-    for {set c 0} {$c < [llength $edges] - 1} {incr c} {
-        set low [lindex $edges $c 1]
-        set high [lindex $edges [expr {$c + 1}] 0]
-        set ups {}; set downs {}
-        foreach t $terminals {
-            lassign $t net x y side
-            if {$side eq "up" && $y < $low + 0.5 && $y > [lindex $edges $c 0]} {lappend ups $t}
-            if {$side eq "down" && $y > $high - 0.5 && $y < [lindex $edges [expr {$c + 1}] 1]} {lappend downs $t}
-        }
-        set order {}
-        foreach net [lsort -unique [lmap t $ups {lindex $t 0}]] {lappend order $net/up}
-        foreach net [lsort -unique [lmap t $downs {lindex $t 0}]] {lappend order $net/down}
-        set k 0
-        foreach key $order {
-            set track($key) [expr {$low + 1.2 + 1.4 * $k}]
-            incr k
-        }
-        if {$high < $low + 1.2 + 1.4 * $k} {
-            error "channel $c holds $k tracks in [expr {$high - $low}] um"
-        }
-        foreach t [concat $ups $downs] {
-            lassign $t net x y side
-            set key $net/$side
-            set ty $track($key)
-            rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-            rect m4 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
-            rect via4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
-            if {![info exists reach($key)] || $x > $reach($key)} {set reach($key) $x}
-        }
-        foreach key $order {
-            set bx [dict get $bus_x [lindex [split $key /] 0]]
-            set ty $track($key)
-            rect m5 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$reach($key) + 0.3}] [expr {$ty + 0.3}]
-            rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
-        }
-        array unset track
-        array unset reach
-        lappend result [list $c $order]
-    }
-    return $result
-}
+# Raise the gate bars of the row devices clear of their drain straps
+set gate_lift 0.15
 
 # Draw the gm cell with its common-mode amplifier
+# Rows from the bottom: tails and bias, input pair with the CMFB sense pairs
+# and the degeneration, NMOS cascodes, PMOS cascodes, PMOS loads.
 say "step 2: gm cell"
-load gm_cell -silent
-set terminals {}
-set nets {VSS IBIAS VPB S1 S2 SA SB INP INN DN DP VCM CMC OUTP OUTN VNC VPC YN YP VDD}
-set bus_x {}
-set i 0
-foreach net $nets {
-    dict set bus_x $net [expr {1.0 + 1.6 * $i}]
-    incr i
-}
-set x_devices [expr {1.0 + 1.6 * [llength $nets] + 3.0}]
-
-# Rows from the bottom
-# Tails and bias, input pair with dummies and the CMFB sense pairs, NMOS
-# cascodes, PMOS cascodes, PMOS loads. Dummies repeat their neighbour with
-# every terminal on the rail.
-set rows {
-    VSS {
-        {sg13_lv_nmos 2 2 2 VSS VSS VSS}
-        {sg13_lv_nmos 2 2 1 VPB IBIAS VSS}
-        {sg13_lv_nmos 2 2 8 S1 IBIAS VSS}
-        {sg13_lv_nmos 2 2 8 S2 IBIAS VSS}
-        {sg13_lv_nmos 2 2 2 SA IBIAS VSS}
-        {sg13_lv_nmos 2 2 2 SB IBIAS VSS}
-        {sg13_lv_nmos 2 2 2 VSS VSS VSS}
+set gm_rows {
+    VSS 26 {
+        {dummy gm_cell XM11} {mos gm_cell XM11} {mos gm_cell XM3} {mos gm_cell XM4}
+        {mos gm_cmfb XM5} {mos gm_cmfb XM6} {dummy gm_cell XM11}
     }
-    VSS {
-        {sg13_lv_nmos 5.7 2 1 VSS VSS VSS}
-        {sg13_lv_nmos 5.7 2 1 DN INP S1}
-        {sg13_lv_nmos 5.7 2 1 DP INN S2}
-        {sg13_lv_nmos 5.7 2 1 VSS VSS VSS}
-        {sg13_lv_nmos 1 4 1 VDD OUTP SA}
-        {sg13_lv_nmos 1 4 1 CMC VCM SA}
-        {sg13_lv_nmos 1 4 1 CMC VCM SB}
-        {sg13_lv_nmos 1 4 1 VDD OUTN SB}
+    VSS 26 {
+        {dummy gm_cell XM1} {mos gm_cell XM1} {mos gm_cell XM2} {dummy gm_cell XM1}
+        {dummy gm_cmfb XM1} {mos gm_cmfb XM1} {mos gm_cmfb XM2} {mos gm_cmfb XM4} {mos gm_cmfb XM3} {dummy gm_cmfb XM1}
+        {res gm_cell XR1}
     }
-    VSS {
-        {sg13_lv_nmos 4 0.5 4 OUTN VNC DN}
-        {sg13_lv_nmos 4 0.5 4 OUTP VNC DP}
+    VSS 26 {
+        {mos gm_cell XM13} {mos gm_cell XM14}
     }
-    VDD {
-        {sg13_lv_pmos 8 0.5 4 OUTN VPC YN}
-        {sg13_lv_pmos 8 0.5 4 OUTP VPC YP}
+    VDD 26 {
+        {mos gm_cell XM9} {mos gm_cell XM10}
     }
-    VDD {
-        {sg13_lv_pmos 8 4 1 VPB VPB VDD}
-        {sg13_lv_pmos 8 4 5 YN VPB VDD}
-        {sg13_lv_pmos 8 4 2 YN CMC VDD}
-        {sg13_lv_pmos 8 4 2 YP CMC VDD}
-        {sg13_lv_pmos 8 4 5 YP VPB VDD}
-        {sg13_lv_pmos 7.5 4 2 CMC CMC VDD}
+    VDD 26 {
+        {dummy gm_cell XM12} {mos gm_cell XM12} {mos gm_cell XM5} {mos gm_cell XM7}
+        {mos gm_cell XM8} {mos gm_cell XM6} {mos gm_cmfb XM7} {dummy gm_cell XM12}
     }
 }
-set edges {{-100 0}}
-set y 0
-set width 0
-foreach {tap devices} $rows {
-    set height 0
-    foreach device $devices {
-        set height [expr {max($height, [lindex $device 1])}]
-    }
-    set y [expr {$y + 26.0 + $height / 2}]
-    set edge [row gm_cell $y $devices $tap]
-    lappend edges $edge
-    set y [expr {[lindex $edge 1]}]
-    set width [expr {max($width, [lindex $edge 2])}]
-    say "step 2: row of [llength $devices] devices placed"
-}
-lappend edges [list [expr {$y + 20.0}] [expr {$y + 100}]]
-
-# Place the degeneration resistor right of the rows
-# Magic extracts its own snake rsil with both ends on one node, so the 912 um
-# are 24 straight segments of 38 um joined in series by Metal2 jumpers. The two
-# ends sit at the bottom, level with the input pair.
-set segment [generate rsil w 1.0 l 38 bar 0 guard 0]
-load gm_cell -silent
-set pair [lindex $edges 2]
-set rx [expr {$width + 6.0}]
-set ry [expr {[lindex $pair 0] + 21.0}]
-set rpitch 2.5
-for {set i 0} {$i < 24} {incr i} {
-    place $segment [expr {$rx + $i * $rpitch}] $ry
-}
-for {set i 0} {$i < 23} {incr i} {
-    set py [expr {$ry + ($i % 2 ? -19.2 : 19.2)}]
-    set px [expr {$rx + $i * $rpitch}]
-    rect m2 [expr {$px - 0.43}] [expr {$py - 0.1}] [expr {$px + $rpitch + 0.43}] [expr {$py + 0.1}]
-}
-foreach {i net} {0 S1 23 S2} {
-    set px [expr {$rx + $i * $rpitch}]
-    set py [expr {$ry - 19.2}]
-    rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
-    rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
-    terminal $net [expr {$px + 0.6}] $py down
-}
-set width [expr {$rx + 24 * $rpitch}]
-say "step 2: rsil of 24 segments of 38 um placed"
-
-# Wire the channels and the bus lines
-foreach channel [channels $edges $bus_x] {
-    say "step 2: channel [lindex $channel 0] holds [llength [lindex $channel 1]] tracks"
-}
-set top_y [lindex $edges end 0]
-foreach net $nets {
-    set bx [dict get $bus_x $net]
-    rect m4 [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] $top_y
-    box values [expr {$bx - 0.3}] 0 [expr {$bx + 0.3}] 1
-    label $net FreeSans 0.5 0 0 0 c m4
-    if {$net in {INP INN OUTP OUTN CMC IBIAS VPC VNC VCM VDD VSS}} {
-        port make
-    }
-}
-
-select top cell
-say "step 2: gm_cell [box width] x [box height] um"
-cellname filepath gm_cell $out
-writeall force gm_cell
-gds write $out/gm_cell.gds
+set integrator_ports {INP INN OUTP OUTN CMC IBIAS VPC VNC VCM VDD VSS}
+lassign [block gm_cell $gm_rows $integrator_ports {}] gm_bus gm_top gm_width
 if {$stop < 3} {
     quit -noprompt
 }
@@ -558,11 +788,9 @@ if {$stop < 3} {
 # so that no jog crosses a line of another net.
 say "step 3: integrator"
 load integrator -silent
-set gm_top [lindex $edges end 0]
 set gm_y [expr {-56.0 - 16.0 - $gm_top}]
 place cap_array 0 0
 place gm_cell 0 $gm_y
-set gm_bus $bus_x
 set array_bus {VSS 28.0 OUTP 31.0 OUTN 34.0}
 set jog 0
 foreach net {VSS OUTP OUTN} {
@@ -570,14 +798,14 @@ foreach net {VSS OUTP OUTN} {
     set gx [dict get $gm_bus $net]
     set jy [expr {-58.0 - 3.0 * $jog}]
     rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] -55.0
-    rect m3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$ax + 0.6}] [expr {$jy + 0.3}]
+    rect m3 [expr {min($gx - 0.3, $ax - 0.6)}] [expr {$jy - 0.3}] [expr {max($gx + 0.3, $ax + 0.6)}] [expr {$jy + 0.3}]
     rect m4 [expr {$gx - 0.3}] [expr {$gm_y + $gm_top - 1.0}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
     rect via3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
     incr jog
 }
 
 # Label the ports on the subcells' metal
-foreach net {INP INN CMC IBIAS VPC VNC VCM VDD VSS OUTP OUTN} {
+foreach net $integrator_ports {
     set gx [dict get $gm_bus $net]
     pin m4 [expr {$gx - 0.3}] $gm_y [expr {$gx + 0.3}] [expr {$gm_y + 1.0}] $net
 }
@@ -588,25 +816,186 @@ foreach bit {0 1 2 3} {
 }
 
 select top cell
+set integrator_width [box width]
 say "step 3: integrator [box width] x [box height] um"
 cellname filepath integrator $out
 writeall force integrator
 gds write $out/integrator.gds
 
-# Place the three integrators side by side in one orientation
-# Master node 1, master node 2, then the first slave. Their ports are not
-# joined yet.
-say "step 3: core"
+# Draw the limiter
+# Sinks, pairs with dummies, logic, resistors, capacitors, then the PMOS rows.
+say "step 4: limiter"
+set limiter_rows {
+    VSS 50 {
+        {dummy limiter XTD1} {mos limiter XTD1} {mos limiter XTD2} {mos limiter XTE1} {mos limiter XTF1}
+        {mos limiter XTE2} {mos limiter XTF2} {mos limiter XMR} {mos limiter XTN} {mos limiter XMCD}
+        {mos limiter XLK} {mos limiter XMPI} {mos limiter XMKI} {dummy limiter XTD1}
+    }
+    VSS 50 {
+        {dummy limiter XMD1} {mos limiter XMD1} {mos limiter XMD2} {dummy limiter XMD1}
+        {dummy limiter XMN1} {mos limiter XMN1} {mos limiter XMN2} {dummy limiter XMN1}
+        {dummy limiter XD1A} {mos limiter XD1A} {mos limiter XD1B} {mos limiter XD2A} {mos limiter XD2B} {dummy limiter XD1A}
+    }
+    VSS 50 {
+        {mos limiter XSPI} {mos limiter XMPOR} {mos limiter XPORBN} {mos limiter XENBN}
+        {mos limiter XTRN1} {mos limiter XTRN2} {mos limiter XDL1N} {mos limiter XDL1S} {mos limiter XARMN}
+        {mos limiter XDL2N} {mos limiter XDL2S} {mos limiter XKBN1} {mos limiter XKBN2} {mos limiter XKN}
+        {mos limiter XOBN} {mos limiter XODN} {mos limiter XMSP} {mos limiter XMSN} {mos limiter XMKS}
+    }
+    VSS 50 {
+        {res limiter XRD} {res limiter XRE1} {res limiter XRE2} {res limiter XRZ}
+    }
+    VSS 50 {
+        {cap limiter XCH} {cap limiter XCF} {cap limiter XCPOR} {cap limiter XCD1} {cap limiter XCD2}
+    }
+    VDD 50 {
+        {mos limiter XPR} {mos limiter XPP} {mos limiter XPN} {mos limiter XMC} {mos limiter XMRP}
+        {mos limiter XMRN} {mos limiter XMCL} {mos limiter XMCLP} {mos limiter XMCLN} {mos limiter XPU} {mos limiter XMP}
+    }
+    VDD 50 {
+        {dummy limiter XLE1} {mos limiter XLE1} {mos limiter XLF1} {mos limiter XLE2} {mos limiter XLF2} {dummy limiter XLE1}
+        {mos limiter XS1A} {mos limiter XS1B} {mos limiter XS2A} {mos limiter XS2B} {mos limiter XSP}
+        {mos limiter XPORBP} {mos limiter XENBP} {mos limiter XTRP1} {mos limiter XTRP2} {mos limiter XDL1P}
+        {mos limiter XARMP} {mos limiter XDL2P} {mos limiter XKBP1} {mos limiter XKBP2} {mos limiter XKP}
+        {mos limiter XOBP} {mos limiter XODP}
+    }
+}
+set limiter_names {P X1P N X1N QP X2P QN X2N}
+set limiter_ports {X1P X1N X2P X2N OSC EN IBIAS NREF VDD VSS}
+lassign [block limiter $limiter_rows $limiter_ports $limiter_names] limiter_bus limiter_top limiter_width
+
+# Draw the comparator with the dummy comparator input of node 2 beside it
+say "step 5: comparator"
+set comparator_rows {
+    VSS 26 {
+        {dummy comparator xtail} {mos comparator xtail} {mos core XDT} {dummy comparator xtail}
+        {mos comparator xmirror1} {mos comparator xmirror2}
+    }
+    VSS 26 {
+        {dummy comparator xin1} {mos comparator xin1} {mos comparator xin2} {dummy comparator xin1}
+        {dummy core XDP} {mos core XDP} {mos core XDN} {dummy core XDP}
+        {mos comparator xbuffer1n} {mos comparator xbuffer2n}
+    }
+    VDD 26 {
+        {dummy comparator xdiode1} {mos comparator xdiode1} {mos comparator xcross1} {mos comparator xcross2}
+        {mos comparator xdiode2} {dummy comparator xdiode1}
+        {mos comparator xcopy1} {mos comparator xcopy2} {mos comparator xbuffer1p} {mos comparator xbuffer2p}
+    }
+}
+set comparator_names {INP X1P INN X1N OUT OSC}
+set comparator_ports {X1P X1N X2P X2N OSC NREF VDD VSS}
+lassign [block comparator $comparator_rows $comparator_ports $comparator_names] comparator_bus comparator_top comparator_width
+
+# Draw the slave's extra floor, cload a side
+say "step 6: slave floor"
+set side [format %.2f [expr {sqrt($cload / 1.5e-15)}]]
+set floor_rows [list VSS 26 [list [list floor S1P $side $side] [list floor S1N $side $side]]]
+set floor_ports {S1P S1N VSS}
+lassign [block slave_floor $floor_rows $floor_ports {}] floor_bus floor_top floor_width
+# Assemble the core
+# The three integrators sit side by side in one orientation, master node 1,
+# master node 2, then the slave. A channel of metal5 tracks below them holds
+# one track a net, and the blocks below it rise to the same tracks.
+say "step 7: core"
 load core -silent
-set pitch [expr {[box width] + 20.0}]
+set pitch [expr {$integrator_width + 20.0}]
+set integrators {
+    master1 {INP X2P INN X2N OUTP X1P OUTN X1N}
+    master2 {INP X1N INN X1P OUTP X2P OUTN X2N}
+    slave {INP INP INN INN OUTP S1P OUTN S1N CMC CMC1}
+}
+set shared {IBIAS VPC VNC VCM VDD VSS}
+set tracks {VSS VDD IBIAS VPC VNC VCM NREF EN OSC X1P X1N X2P X2N INP INN S1P S1N CMC1}
 set i 0
-foreach name {master1 master2 slave} {
+foreach {name ports} $integrators {
     place integrator [expr {$i * $pitch}] 0
     incr i
 }
-say "step 3: master1, master2 and slave placed at a pitch of $pitch um"
+set core_right [expr {3 * $pitch}]
+
+# Lay the tracks below the integrators
+set track_y {}
+set k 0
+foreach net $tracks {
+    dict set track_y $net [expr {$gm_y - 4.0 - 1.4 * $k}]
+    incr k
+}
+set channel_bottom [expr {$gm_y - 4.0 - 1.4 * $k}]
+
+# Drop each integrator port to its track
+set i 0
+set taken {}
+foreach {name ports} $integrators {
+    set x0 [expr {$i * $pitch}]
+    foreach port $integrator_ports {
+        if {[dict exists $ports $port]} {
+            set net [dict get $ports $port]
+        } elseif {$port in $shared} {
+            set net $port
+        } else {
+            continue
+        }
+        set bx [expr {$x0 + [dict get $gm_bus $port]}]
+        set ty [dict get $track_y $net]
+        rect m4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$gm_y + 0.5}]
+        rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
+    }
+    lappend taken [list [expr {$x0 - 2.0}] [expr {$x0 + 2.0 + [dict get $gm_bus [lindex [dict keys $gm_bus] end]]}]]
+    incr i
+}
+
+# Place the blocks below the channel, clear of the integrators' drops
+set block_top [expr {$channel_bottom - 8.0}]
+set x 40.0
+foreach {cell bus top width} [list limiter $limiter_bus $limiter_top $limiter_width \
+        comparator $comparator_bus $comparator_top $comparator_width slave_floor $floor_bus $floor_top $floor_width] {
+    set span [expr {[lindex [lsort -real [dict values $bus]] end] + 2.0}]
+    foreach range $taken {
+        lassign $range left right
+        if {$x + $span > $left && $x < $right} {
+            set x [expr {$right + 2.0}]
+        }
+    }
+    set y [expr {$block_top - $top}]
+    place $cell $x $y
+    dict for {net bx} $bus {
+        if {![dict exists $track_y $net]} continue
+        set bx [expr {$x + $bx}]
+        set ty [dict get $track_y $net]
+        rect m4 [expr {$bx - 0.3}] [expr {$block_top - 0.5}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
+        rect via4 [expr {$bx - 0.3}] [expr {$ty - 0.3}] [expr {$bx + 0.3}] [expr {$ty + 0.3}]
+    }
+    set x [expr {$x + $width + 20.0}]
+    say "step 7: $cell placed below the channel"
+}
 select top cell
-say "step 3: core [box width] x [box height] um"
+set core_right [expr {max($core_right, [lindex [box values] 2])}]
+
+# Run the tracks and label the ports on them
+foreach net $tracks {
+    set ty [dict get $track_y $net]
+    rect m5 -6.0 [expr {$ty - 0.3}] $core_right [expr {$ty + 0.3}]
+    if {$net ni {X1P X1N X2P X2N}} {
+        pin m5 -6.0 [expr {$ty - 0.3}] -4.0 [expr {$ty + 0.3}] $net
+    }
+}
+
+# Join the bank codes across the integrators on metal5
+foreach bit {0 1 2 3} {
+    lassign $gate_x(P$bit) gxp gyp
+    set lx [expr {$sx - 3.0}]
+    rect m5 -6.0 [expr {$gyp - 0.3}] $core_right [expr {$gyp + 0.3}]
+    for {set i 0} {$i < 3} {incr i} {
+        set bx [expr {$i * $pitch + $lx}]
+        rect via3 [expr {$bx - 0.15}] [expr {$gyp - 0.15}] [expr {$bx + 0.15}] [expr {$gyp + 0.15}]
+        rect m4 [expr {$bx - 0.15}] [expr {$gyp - 0.3}] [expr {$bx + 0.15}] [expr {$gyp + 0.3}]
+        rect via4 [expr {$bx - 0.15}] [expr {$gyp - 0.15}] [expr {$bx + 0.15}] [expr {$gyp + 0.15}]
+    }
+    pin m5 -6.0 [expr {$gyp - 0.3}] -4.0 [expr {$gyp + 0.3}] B$bit
+}
+say "step 7: 3 integrators at a pitch of $pitch um, [llength $tracks] tracks"
+select top cell
+say "step 7: core [box width] x [box height] um"
 cellname filepath core $out
 writeall force core
 gds write $out/core.gds
@@ -620,4 +1009,3 @@ foreach cell [cellname list allcells] {
 writeall force
 say "done"
 quit -noprompt
-
