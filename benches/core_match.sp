@@ -44,7 +44,7 @@ XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .control
 set num_threads=1
-save xcore.x1p xcore.x1n vcm ibias s1p s1n inp inn vtune @n.xbias.xm13.nsg13_lv_nmos[ids]
+save vdd xcore.x1p xcore.x1n vcm ibias s1p s1n inp inn vtune @n.xbias.xm13.nsg13_lv_nmos[ids]
 
 * start the master from zero supply
 tran 5n 28u 0 5n
@@ -63,20 +63,6 @@ meas tran t_last when vd=0 rise=6 td=18u
 let frequency_hz = 5 / (t_last - t_first)
 print frequency_hz
 
-* prove the operating point at the dc supply, the one that .ac takes below
-* The op follows the transient, because from zero supply the extracted core's
-* op fails gmin and source stepping and ngspice falls back to a transient op at
-* t = 0 with every source at zero. op_ok is 0 for such a fallback.
-op
-echo "progress: operating point done"
-let vdd_op_v = v(vdd)
-let vcm_op_v = v(vcm)
-let vtune_op_v = v(vtune)
-let ibias_op_ua = abs(@n.xbias.xm13.nsg13_lv_nmos[ids]) * 1e6
-let s1_cm_op_v = (v(s1p) + v(s1n)) / 2
-let op_ok = (vdd_op_v gt 1) * (abs(vtune_op_v - vdd_op_v / 2) lt 1e-3) * (ibias_op_ua gt 1)
-print vdd_op_v vcm_op_v vtune_op_v ibias_op_ua s1_cm_op_v op_ok
-
 * slave integrator unity-gain frequency at the same bias and code
 ac dec 50 100k 10meg
 echo "progress: ac done"
@@ -88,5 +74,24 @@ print ugf_hz
 let error_signed_pct = 100 * (tran1.frequency_hz / ugf_hz - 1)
 let error_pct = abs(error_signed_pct)
 print error_signed_pct error_pct
+
+* prove the operating point at the dc supply, the one that .ac took above
+* An op on the extracted core may fail gmin and source stepping and fall back
+* to a transient op that holds the sources at their t = 0 values, zero. A second
+* op starts from that state and converges by gmin stepping. The .ac runs first,
+* straight after the transient, where its own op converged in the trials so far,
+* and an op of .ac that fell back would leave no unity-gain crossing to measure.
+* op_ok is 0 if the second op falls back too.
+op
+echo "progress: first operating point done"
+op
+echo "progress: second operating point done"
+let vdd_op_v = v(vdd)
+let vcm_op_v = v(vcm)
+let vtune_op_v = v(vtune)
+let ibias_op_ua = abs(@n.xbias.xm13.nsg13_lv_nmos[ids]) * 1e6
+let s1_cm_op_v = (v(s1p) + v(s1n)) / 2
+let op_ok = (vdd_op_v gt 1) * (abs(vtune_op_v - vdd_op_v / 2) lt 1e-3) * (ibias_op_ua gt 1)
+print vdd_op_v vcm_op_v vtune_op_v ibias_op_ua s1_cm_op_v op_ok
 .endc
 .end
