@@ -50,7 +50,7 @@ unit: python
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then list what is still open
-signoff: python rtl
+signoff: python rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

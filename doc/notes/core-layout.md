@@ -39,7 +39,7 @@ DRC of the core in the kit's KLayout deck (`layout/drc.sh build/layout/core.gds 
 
 | Run | Markers | Causes | Fix |
 |---|---|---|---|
-| 1 | 131 (LU.b 2, M1.d 6, M2.d 45, M3.b 3, M4.d 12, TM1.b 3, TV1.d 60) | pair devices too far from the row's tie beside the 39 um resistor, Metal1 of 0.3 um devices, small Metal2 at resistor ends and source carries, drain straps run to the last column, small Metal4 of the bank line vias, split capacitor units 1.6 um apart, TopVia1 enclosure | devices aligned to the row's bottom, wider Metal1, Metal2 and Metal4 pads, drain straps over drain columns only, 2.8 um between units, 3 um pads around TopVia1 |
+| 1 | 131 (LU.b 2, M1.d 6, M2.d 45, M3.b 3, M4.d 12, TM1.b 3, TV1.d 60) | pair devices too far from the row's tie beside the 39 um resistor, Metal1 of 0.3 um devices, small Metal2 at resistor ends and source carries, drain straps run to the last column, small Metal4 of the bank line vias, split capacitor units 1.6 um apart, TopVia1 enclosure | devices aligned to the row's bottom, wider Metal1, Metal2 and Metal4 pads, drain straps over drain columns only, split units 2.6 um further apart, 3 um pads around TopVia1 |
 | 2 | 37 (M2.d 34, M3.b 3) | Metal2 of narrow drain columns, drain straps of single fingers | Metal2 pad on drain columns under 0.75 um, strap over drain columns only |
 | 3 | 2 (M2.d) | drain columns of 0.7 um fingers | threshold raised to 0.75 um |
 | 4 | 0 | | |
@@ -59,7 +59,17 @@ Capacitance-only extraction gives 14.4 pF of wiring in all. Per net, to substrat
 
 Between the two nodes of a pair there are 181.9 fF on X1, 142.7 fF on X2 and 129.0 fF on S1. The master's nodes carry about 200 fF a side more wiring than the slave's, from the limiter, the comparator and their tracks. The schematic's 30 fF a side is far below every node's figure.
 
-RESULTS_TABLE
+Bench `core_match` on the extracted core, from one run of `signoff run signoff/core.toml -j 2` (run build/lay/signoff), code 6 and VTUNE held at VDD/2:
+
+| Corner | Master (kHz) | Slave unity gain (kHz) | Error | op_ok |
+|---|---|---|---|---|
+| tt | 976.19 | none | none | none |
+| ss_cold | 1035.66 | 1041.81 | -0.59 % | 1 |
+| ff_hot | 849.27 | 861.99 | -1.48 % | 1 |
+| ss_hot | 631.00 | 630.80 | +0.03 % | 1 |
+| ff_cold | 1422.95 | none | none | none |
+
+The locked row master_slave_match (at most 2 %) holds at the three corners that gave a figure. At tt and ff_cold the operating point of `.ac` failed and fell back to a transient op, so the unity-gain measure found nothing and signoff voided both runs (`core-match-operating-point.md`). An earlier version of the bench, on the layout before the last DRC fixes, gave -0.42 % at tt. drc, lvs, pex, lock and faults pass in the same run, and the planted fault `tests/faults/core_master_crossing_straight.patch` fails lvs.
 
 ## Not drawn yet
 

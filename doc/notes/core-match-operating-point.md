@@ -6,8 +6,12 @@ Bench `core_match` first proved its bias with an `op` before the transient, as b
 
 ## Fix
 
-The bench now runs the transient first, then `op` twice. The first op still fails and falls back. The second one starts from that state and converges by gmin stepping, as the op of `.ac` does. The bench prints op_ok, which is 1 only with the supply above 1 V, VTUNE within 1 mV of its hold and IBIAS above 1 uA, and the row core_operating_point in `signoff/core.toml` holds it at 1.
+The bench runs the transient first and `.ac` straight after it, where the op of `.ac` converged by dynamic gmin stepping in every run so far. An op of `.ac` that fell back would leave no unity-gain crossing, so the measure fails and signoff voids the run. Then the bench runs `op` twice. The first may fall back as above, and the second starts from that state and converges by gmin stepping. It prints op_ok, which is 1 only with the supply above 1 V, VTUNE within 1 mV of its hold and IBIAS above 1 uA, and the row core_operating_point in `signoff/core.toml` holds it at 1.
+
+A second trial, with the two ops between the transient and `.ac`, converged at ss_hot but not at tt. There the second op converged, and then the op of `.ac` fell back and the unity-gain measure found nothing (run build/lay/tt, second version).
 
 ## Figures
 
 Bench `core_match` at tt on the extracted core (run build/lay/tt, first version): vcm_op_v 0.107 V and vtune_op_v 0 V with the fallback, error_pct 0.42 %.
+
+In the whole run (build/lay/signoff) the op of `.ac` converged at ss_cold, ff_hot and ss_hot, and fell back at tt and ff_cold, where the unity-gain measure found nothing. At ff_cold both later ops fell back too and printed op_ok 0. A cold op of the same deck with itl1 1000, gminsteps 50 and srcsteps 50 failed as well. The next step is a DC solution that does not depend on the order of analyses, for example a node set on the bias lines and the master nodes that is removed before the transient, or a held deck with the sources at their final values from t = 0.

@@ -1,5 +1,7 @@
 # Drawn core: first cut
 
+This note keeps the record of the first cut. The whole drawn core, its checks and its bench stand in `core-layout.md`.
+
 ## Design
 
 `layout/core.tcl` draws the core in Magic from the kit's device generators, with straight wires and no router. It builds four cells in order and writes each as GDS and .mag to `build/layout/`.
