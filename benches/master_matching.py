@@ -37,7 +37,7 @@ def main():
     # Run the master deck, whose log is checked for a failed operating point
     start = time.monotonic()
     try:
-        figures = spice.run(spice.deck(template(folder, cells), "master", folder, header, netlist), minutes=10)
+        figures = spice.run_solved(spice.deck(template(folder, cells), "master", folder, header, netlist), minutes=10)
         values = dict(zip(FIGURES, spice.need(figures, *FIGURES)))
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -48,6 +48,10 @@ xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 co
 * Without it the operating point failed in most mismatch samples.
 .nodeset v(xdut.xcore.xl.hold)=0.8
 
+* Hold the truncation error to a seventh of ngspice's default, because at the default the held
+* transients of several mismatch samples stopped with a time step too small 1.3 us after EN
+.option trtol=1
+
 .control
 save v(osc) v(outp) v(outn) v(vtune)
 tran 10n $&tstop 0 $&tmax

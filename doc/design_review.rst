@@ -116,17 +116,17 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 15
      - Operating points failed silently in at least 7 of 16 mismatch samples, and ngspice went on from a transient op. The held deck then started with VTUNE 0.18 V from its hold, and two small-signal decks measured a wrong bias.
      - Blocks both mismatch rows
-     - Each command bench reads its deck's log and fails on a failed operating point. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance.
-     - ``matching`` at tt, 16 samples, and ``tuned`` at every corner. The operating point still fails in a held deck of 7 samples, which stay listed in ``signoff/pending``.
+     - Each command bench reads its deck's log and fails on a failed operating point. A deck whose operating point failed is solved again alone, and its transient op solution becomes a node set for one more run, which must converge without stepping failures. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The small-signal deck holds EN low, so the master rests in its preset. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance.
+     - ``matching`` and ``master_matching`` at tt, 16 samples, and ``tuned`` at every corner. Samples that still fail stay listed in ``signoff/pending``.
    * - 16
      - The NMOS cascodes left saturation at the hot corners, so Gm/Go was 71 at ff_hot and 81 at ss_hot against 200. The CMFB loop gain was 6 to 12 dB.
      - Blocks the DC gain and Q at hot
-     - VNC and VPC come from replica stacks in ``tune_bias``. The loads and cascodes are wider and the pair narrower. The CMFB gain is not raised yet.
+     - VNC and VPC come from replica stacks in ``tune_bias``. The loads are wider, the pair narrower and the pair cascodes 1 um long. Headroom at ss_hot is still 3.7 mV, because the pair and its cascode share the pair's Vgs, and needs a folded cascode. The CMFB gain is not raised yet.
      - ``gm_cell`` prints ``gm_go`` (row ``gm_gain``) and ``headroom_mv`` (row ``gm_headroom``) at every corner, and at the ff, 1.08 V, 125 C crossing by hand
    * - 17
      - The master's amplitude died out at ss_cold, ff_hot and ss_hot, because a fixed ratio of a negative pair to a damping pair cannot cover the spread of the cells' loss.
      - Blocks every whole-circuit row at three corners
-     - An amplitude loop in ``limiter.sp``: threshold detectors on both quadrature nodes, a proportional and integral hold preset at EN, and a cross-coupled pair whose current is returned to both nodes. It holds 120 to 168 mVpp at every corner, but overshoots at ss_hot and dies at the slow-device, fast-passive crossing.
+     - An amplitude loop in ``limiter.sp``: threshold detectors on both quadrature nodes, a proportional and integral hold preset at EN, and a cross-coupled pair whose current is returned to both nodes. The preset sets the integral node and its current stops one gate after release, and a 200 kohm zero damps the envelope. It starts within 2.6 us and holds 112 to 154 mVpp at every corner, but dies at the slow-device, fast-passive crossing.
      - ``master`` at every corner, with rows ``master_amplitude``, ``master_drift``, ``master_common_mode`` and ``master_error``
    * - 18
      - gm_range_high was 13.4 % and Kvco 0.47 MHz/V at ss_hot, because the V to I's input device ran out of Vds at the top of the VTUNE range.
@@ -141,5 +141,5 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 20
      - CI took 51 minutes, most of it the lock deck at 30 to 35 CPU minutes a corner.
      - Blocks the CI time limit
-     - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source, and the deck stops at 105 us with one attempt in CI.
+     - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source 4 ns after each CLK edge, and the deck stops at 105 us with one attempt in CI.
      - CI wall time, printed by the run

@@ -838,7 +838,7 @@ set limiter_rows {
     }
     VSS 50 {
         {mos limiter XSPI} {mos limiter XMPOR} {mos limiter XPORBN} {mos limiter XENBN}
-        {mos limiter XTRN1} {mos limiter XTRN2} {mos limiter XDL1N} {mos limiter XDL1S} {mos limiter XARMN}
+        {mos limiter XTRN1} {mos limiter XTRN2} {mos limiter XDL1N} {mos limiter XDL1S} {mos limiter XARMN} {mos limiter XARMBN}
         {mos limiter XDL2N} {mos limiter XDL2S} {mos limiter XKBN1} {mos limiter XKBN2} {mos limiter XKN}
         {mos limiter XOBN} {mos limiter XODN} {mos limiter XMSP} {mos limiter XMSN} {mos limiter XMKS}
     }
@@ -856,7 +856,7 @@ set limiter_rows {
         {dummy limiter XLE1} {mos limiter XLE1} {mos limiter XLF1} {mos limiter XLE2} {mos limiter XLF2} {dummy limiter XLE1}
         {mos limiter XS1A} {mos limiter XS1B} {mos limiter XS2A} {mos limiter XS2B} {mos limiter XSP}
         {mos limiter XPORBP} {mos limiter XENBP} {mos limiter XTRP1} {mos limiter XTRP2} {mos limiter XDL1P}
-        {mos limiter XARMP} {mos limiter XDL2P} {mos limiter XKBP1} {mos limiter XKBP2} {mos limiter XKP}
+        {mos limiter XARMP} {mos limiter XARMBP} {mos limiter XDL2P} {mos limiter XKBP1} {mos limiter XKBP2} {mos limiter XKP}
         {mos limiter XOBP} {mos limiter XODP}
     }
 }

@@ -45,6 +45,8 @@ def deck(template, name, folder, header, netlist, parameters=None):
     # Link each d_cosim file into the run folder, since ngspice lowers the case of a path in sim_args
     def link(match):
         target = Path(match[2])
+        if not target.exists():
+            raise SimulationError(f"{template} needs {target}, which is not built: run make rtl")
         place = Path(folder) / target.name
         place.unlink(missing_ok=True)
         place.symlink_to(target)

@@ -96,3 +96,10 @@ def test_short_solution_fails(tmp_path):
     raw.write_text("Variables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n")
     with pytest.raises(spice.SimulationError):
         spice.read_solution(raw)
+
+
+def test_missing_cosim_file_fails_before_the_run(tmp_path):
+    template = tmp_path / "template.sp"
+    template.write_text(f'Title\n.model search d_cosim simulation="ivlng" sim_args=["{tmp_path}/absent.vvp"]\n.end\n')
+    with pytest.raises(spice.SimulationError, match="not built"):
+        spice.deck(template, "run", tmp_path, "h", "n")

@@ -15,3 +15,9 @@ A second trial, with the two ops between the transient and `.ac`, converged at s
 Bench `core_match` at tt on the extracted core (run build/lay/tt, first version): vcm_op_v 0.107 V and vtune_op_v 0 V with the fallback, error_pct 0.42 %.
 
 In the whole run (build/lay/signoff) the op of `.ac` converged at ss_cold, ff_hot and ss_hot, and fell back at tt and ff_cold, where the unity-gain measure found nothing. At ff_cold both later ops fell back too and printed op_ok 0. A cold op of the same deck with itl1 1000, gminsteps 50 and srcsteps 50 failed as well. The next step is a DC solution that does not depend on the order of analyses, for example a node set on the bias lines and the master nodes that is removed before the transient, or a held deck with the sources at their final values from t = 0.
+
+## Command bench
+
+Bench `core_match` is now a command bench (`benches/core_match.py`) with two decks, as bench `tuned` has. The transient deck starts from the supply, IREF and VTUNE at their final values and raises EN at 1 us, so its operating point has the master in its preset. The small-signal deck holds EN low. Each deck whose operating point fails is solved again from a node set of its own transient op solution (`spice.run_solved`), and each must show VTUNE within 1 mV of its hold. The row core_operating_point and its figure op_ok were dropped, since the bench now fails on a bias it cannot prove.
+
+At tt on the extracted core (run build/lead/cm1) both decks converged without stepping failures and gave a master of 970.1 kHz against a slave unity-gain frequency of 975.7 kHz, an error of -0.57 %.
