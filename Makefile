@@ -7,8 +7,6 @@ PYTHON := $(VENV)/bin/python
 # Let the benches that signoff starts find the environment's python3 first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check layout-picture crossings
 
@@ -49,12 +47,18 @@ crossings: python
 unit: python
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration whole, then list what is still open
+# Run the drawn core on 3 cores beside the whole IP on 5, since each alone leaves cores idle.
+# The core's output is printed when both have ended.
 signoff: python rtl layout
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@echo "signoff run signoff/core.toml, beside signoff/lpf.toml"
+	@$(SIGNOFF) run signoff/core.toml -j 3 > build/signoff-core.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/lpf.toml"; \
+	$(SIGNOFF) run signoff/lpf.toml -j 5; lpf=$$?; \
+	wait $$core; status=$$?; \
+	echo "signoff run signoff/core.toml"; \
+	cat build/signoff-core.log; \
+	test $$lpf -eq 0 && test $$status -eq 0
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -2,9 +2,11 @@
 
 .subckt tune_bias IREF VTUNE IBIAS VPC VNC NREF VCM VMID VDD VSS
 
-* reference current into the NREF diode
-XR1 IREF NREF VSS rsil w=0.5u l=357u ; 5 kohm carrying IREF, since an rsil at zero volts beside the diode stopped transients with a time step too small
-XM1 NREF NREF VSS VSS sg13_lv_nmos w=2u l=2u ; NREF device, 10 uA from the IREF pin
+* reference diode
+XM1 IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ; NREF device, 10 uA from the IREF pin
+
+* filter NREF from the reference diode
+XR1 IREF NREF VSS rsil w=0.5u l=357u ; 5 kohm, with XC4 a 16 MHz filter against the gate kicks on NREF
 
 * PMOS reference
 XM2 PREF NREF VSS VSS sg13_lv_nmos w=1u l=2u ; 5 uA

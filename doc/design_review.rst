@@ -141,5 +141,5 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 20
      - CI took 51 minutes, most of it the lock deck at 30 to 35 CPU minutes a corner.
      - Blocks the CI time limit
-     - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source 4 ns after each CLK edge, and the deck stops at 105 us with one attempt in CI.
+     - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source, and the deck stops at 105 us with one attempt in CI.
      - CI wall time, printed by the run

@@ -17,10 +17,7 @@ HOLD_TOLERANCE = 1e-3
 
 # CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
-
-# Clock the search logic 4 ns after each CLK edge starts, as a clock buffer would. With its events
-# 1.1 ns in, just after the divider switches, ngspice stopped locks with a time step too small.
-CLOCK_LAG = 4e-9
+CLOCK_CROSSING = 1.1e-9
 LOCK_STOP = 106e-6
 
 
@@ -49,12 +46,12 @@ def held_parameters(code, vtune, stop):
 
 
 def clock_stimulus(path, stop=LOCK_STOP):
-    """Write the search logic's clock: the lock deck's CLK edges, 4 ns after each starts."""
+    """Write the search logic's clock: the edges of the lock deck's CLK source at half the supply, 100 ps late."""
     lines = ["0 0s"]
     start = CLOCK_START
     while start < stop:
-        lines.append(f"{start + CLOCK_LAG:.12e} 1s")
-        lines.append(f"{start + CLOCK_HIGH + CLOCK_LAG:.12e} 0s")
+        lines.append(f"{start + CLOCK_CROSSING:.12e} 1s")
+        lines.append(f"{start + CLOCK_HIGH + CLOCK_CROSSING:.12e} 0s")
         start += CLOCK_PERIOD
     Path(path).write_text("\n".join(lines) + "\n")
 

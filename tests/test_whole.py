@@ -15,9 +15,9 @@ def test_clock_edges_follow_the_clock_source(tmp_path):
     whole.clock_stimulus(path, stop=2e-6)
     rows = edges(path)
     assert rows[0] == (0.0, "0s")
-    assert rows[1] == (pytest.approx(1.004e-6, abs=1e-15), "1s")
-    assert rows[2] == (pytest.approx(1.129e-6, abs=1e-15), "0s")
-    assert rows[3] == (pytest.approx(1.254e-6, abs=1e-15), "1s")
+    assert rows[1] == (pytest.approx(1.0011e-6, abs=1e-15), "1s")
+    assert rows[2] == (pytest.approx(1.1261e-6, abs=1e-15), "0s")
+    assert rows[3] == (pytest.approx(1.2511e-6, abs=1e-15), "1s")
 
 
 def test_clock_alternates_and_rises_in_time(tmp_path):

@@ -38,6 +38,23 @@ The searched codes are 6 at tt, 4 at ff_hot, 0 at ss_hot and 13 at ff_cold, wher
 
 Not every row is met at every corner yet. ngspice stops the lock transient at ss_cold and the held transient at ff_cold with a time step too small, so those corners give no held figures. The operating point of 7 of the 16 mismatch samples fails in a held deck, and the bench then refuses the sample. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
+## Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+`layout/core.tcl` draws the core from the kit's device generators: the master's two integrators and the first slave integrator as one subcell side by side, the limiter, the comparator with the dummy comparator pair, and the slave's extra 120 fF floor a side as its own cell. Every figure below comes from one run of `signoff run signoff/core.toml` on this design, on the extracted core.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 markers |
+| LVS, netgen | match |
+| Extraction | capacitance only, 14.4 pF of wiring |
+| Planted layout fault (master crossing drawn straight) | fails LVS |
+
+CORE_MATCH_TABLE
+
+The drawn core is not yet listed in `signoff/lpf.toml`, so the whole-circuit benches above still run its schematic.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog, Magic, netgen and KLayout for the layout, and the `signoff` command. `make` builds a Python environment in `.venv` from `requirements.txt` before any target that needs one.
@@ -46,12 +63,13 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 |---|---|
 | `make sim` | Builds the search logic and runs the whole circuit at the typical corner (bench `tuned`), printing its figures |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | Draws the core's cells in Magic into `build/layout` (first cut, not yet signed off) |
-| `make layout-check` | Runs the kit's KLayout DRC on the drawn cells, extracts the integrator and compares it in netgen |
+| `make layout` | Draws the core in Magic into `build/layout` and gathers its schematic for LVS |
+| `make layout-check` | Runs the kit's KLayout DRC on the integrator and the core, extracts the core and compares it in netgen |
+| `make layout-picture` | Draws `doc/core_layout.png` from the core's GDS |
 | `make crossings` | Runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` |
 | `make lock-retry CORNER=name` | Runs bench `tuned` at one corner with up to three lock attempts |
 
-`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason.
+`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/core.toml` holds the drawn core to its DRC, LVS and capacitance extraction, and to the row master_slave_match in `signoff/core.limits.toml`.
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/lpf.toml gm_cell --corner tt`.
 
@@ -76,10 +94,10 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, `lpf_top.sp` at the top |
-| `layout/` | The Magic script that draws the core, and its DRC, extraction and LVS scripts |
+| `layout/` | The Magic script that draws the core, its DRC, extraction and LVS scripts, and the script of its picture |
 | `crossings/` | The configuration of the crossings and the script that runs them |
 | `rtl/` | `cap_search.sv` |
-| `benches/` | ngspice decks, and the command benches `tuned.py` and `matching.py` that run several decks |
+| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master_matching.py` and `core_match.py` that run several decks or samples |
 | `lpf/` | Python measurement code used by the command benches |
 | `signoff/` | The configuration, the specification's locked limits, and the pending list |
 | `tests/` | Unit tests of the measurement code, and planted faults under `tests/faults/` |

@@ -19,3 +19,24 @@ Each of these was run on the tt lock deck (schematic), which ngspice stopped at 
 A later stop at tt named the node IREF, which was tied to NREF through 1.75 ohm of rsil beside 2 pF. With that link made 5 kohm, which now filters the gate kicks on NREF, the same deck passed the earlier stop and stopped at 47.0 us. No change tried so far removes the stop.
 
 In the whole run of `signoff run signoff/lpf.toml` on the schematic, the lock at a largest step of 20 ns stopped at tt, ss_cold, ss_hot and ff_cold, and at 19 ns it passed at tt, ss_hot and ff_cold. The lock now runs at 19 ns. ss_cold stopped at both steps and stays on the pending list.
+
+## Trials on the held deck and the reference pin
+
+In bench `matching` at tt (run build/lead/matching4, schematic), the held transients of samples 6, 7, 8 and 10 stopped between 2.22 us and 2.28 us, 1.2 us after EN, each naming the node IREF. Each was rerun by hand from its own deck.
+
+| Change | Sample 6 | Sample 7 |
+|---|---|---|
+| none | stops at 2.28 us | stops |
+| `.option itl4=100` | stops at 2.28 us | |
+| 1 pF on the IREF pin | stops at 2.16 us | |
+| XR1 (IREF to NREF) as an ideal 5 kohm | passes 20 us | |
+| `.option trtol=1` | passes 20 us in 95 s | passes 20 us |
+| XR1 carrying IREF into the NREF diode | passes 20 us | passes 20 us |
+
+XR1 had zero volts across it, since only gate current flowed between the diode at IREF and NREF. The held deck now runs with a truncation tolerance of 1.
+
+## Trials on the lock at the cold corners
+
+The lock deck at ss_cold and ff_cold (bench `tuned`, schematic) with those changes still stopped: at 82.25 us and 101.25 us, 1 ns into a CLK edge, with the cause unrecorded. With the search logic's clock moved from 1.1 ns to 4 ns after each CLK edge, the stops came at 60.53 us (node IREF) at ss_cold and 56.75 us at ff_cold, again 1 ns into a CLK edge, where the transistor divider switches. A lock with the truncation tolerance of code-model decks left at 1 had not reached its end after 37 minutes of CPU at either corner, against the 20 minutes a corner that CI allows, so the lock deck keeps 3.
+
+In a whole run with both changes (run build/lead/whole), the lock stopped at tt as well, at 63.5 us naming IREF after 1190 s of analysis, where it had passed in about 10 minutes before. Both changes were taken out again: tune_bias keeps the diode at IREF and XR1 to NREF, and the search logic is clocked 1.1 ns after each CLK edge. The cause of the stops in the lock is still open.
