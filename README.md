@@ -17,41 +17,40 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-Every figure below comes from the schematic, from one whole run of `signoff run signoff/lpf.toml` on this design. The core is drawn only as a first cut and is not yet extracted into the benches. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held. The worst corner is the one nearest its limit among the corners that gave a figure.
+Every figure below comes from the schematic, from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held. The worst corner is the one nearest its limit among the corners that gave a figure.
 
 | Row | Limit | Figure at tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Cutoff after calibration | 940 to 1060 kHz | 997.2 kHz | 943.0 kHz at ff_hot, none at ss_cold | `tuned` |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 62.5 us | 87.8 us at ss_hot | `tuned` |
-| DC gain | 0 +- 0.5 dB | -0.072 dB | -0.119 dB at ss_hot, none at ss_cold and ff_cold | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.2 dB | -46.2 dB at ff_hot, none at ff_cold | `tuned` |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 169.4 uVrms, estimated from .noise | 231.4 uVrms at ss_hot | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | 0.512 mA | tt only | `tuned` |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 194 dB without mismatch | | `tuned` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 989.7 kHz to 1.021 MHz over 9 samples | 7 samples whose operating point failed | `matching` |
-| Cutoff before calibration (reported) | none | 1.021 MHz at code 6 | 649 kHz at ss_hot, 1.506 MHz at ff_cold | `untuned` |
-| Gm change over the VTUNE range | at least -15 % and +15 % | -34.9 % and +22.1 % | +17.3 % at ss_hot | `tuning` |
-| CMFB phase margin, worst node | at least 45 degrees | 61.7 degrees at code 0 | 59.3 degrees at ff_cold | `gm_cell` |
-| Master start-up | at most 10 us | 5.1 us | 9.7 us at ss_cold, not held at ss_hot | `master` |
+| Cutoff after calibration | 940 to 1060 kHz | 1002.0 kHz | 949.8 kHz at ff_hot, none at ss_cold and ff_cold | `tuned` |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 55.8 us | 86.3 us at ss_hot | `tuned` |
+| DC gain | 0 +- 0.5 dB | -0.051 dB | -0.108 dB at ss_hot | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.9 dB | -45.8 dB at ff_hot | `tuned` |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 170.0 uVrms, estimated from .noise | 233.2 uVrms at ss_hot | `tuned` |
+| Supply current, IREF included | at most 1.0 mA | 0.584 mA | tt only | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 981.3 kHz to 1.039 MHz over 12 samples | 4 samples give no figure | `matching` |
+| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.130 to +0.118 dB over 12 samples | 4 samples give no figure | `matching` |
+| Cutoff before calibration (reported) | none | 1.019 MHz at code 6 | 649 kHz at ss_hot, 1.501 MHz at ff_cold | `untuned` |
+| Gm change over the VTUNE range | at least -15 % and +15 % | -34.9 % and +22.1 % | +17.5 % at ss_hot | `tuning` |
+| CMFB phase margin, worst node | at least 45 degrees | 61.5 degrees at code 0 | 58.9 degrees at ff_cold | `gm_cell` |
+| Master start-up | at most 10 us | 1.8 us | 2.6 us at ss_hot | `master` |
 
-The searched codes are 6 at tt, 4 at ff_hot, 0 at ss_hot and 13 at ff_cold, where the loop locked in 52.5 us before its held deck stopped. At tt DONE rose 38.3 us after EN with VTUNE and C1 at 0.600 V, and the loop settled at 0.577 V.
-
-Not every row is met at every corner yet. ngspice stops the lock transient at ss_cold and the held transient at ff_cold with a time step too small, so those corners give no held figures. The operating point of 7 of the 16 mismatch samples fails in a held deck, and the bench then refuses the sample. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
+The searched codes are 7 at tt, 4 at ff_hot and 0 at ss_hot. ngspice stops the lock transient at ss_cold and ff_cold with a time step too small, so those corners give no held figures. In the mismatch run 4 of the 16 samples give no figure, 3 because their operating point fails even from a node set of its own transient op solution and one because a transient stops. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
 ## Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core from the kit's device generators: the master's two integrators and the first slave integrator as one subcell side by side, the limiter, the comparator with the dummy comparator pair, and the slave's extra 120 fF floor a side as its own cell. Every figure below comes from one run of `signoff run signoff/core.toml` on this design, on the extracted core.
+`layout/core.tcl` draws the core from the kit's device generators: the master's two integrators and the first slave integrator as one subcell side by side, the limiter, the comparator with the dummy comparator pair, and the slave's extra 120 fF floor a side as its own cell. Every figure below comes from `signoff run signoff/core.toml` in the clean-clone CI run of this design, on the extracted core.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 markers |
 | LVS, netgen | match |
-| Extraction | capacitance only, 14.4 pF of wiring |
+| Extraction | capacitance only, wiring per net in `doc/notes/core-layout.md` |
+| Area | 1.067 mm2 |
 | Planted layout fault (master crossing drawn straight) | fails LVS |
 
-CORE_MATCH_TABLE
+Bench `core_match` holds the master's frequency against the slave integrator's unity-gain frequency at code 6 and VTUNE at half the supply, limit 2 %. It gave -0.57 % at tt and +0.10 % at ss_hot in the same CI run. At ss_cold, ff_cold and ff_hot a deck's operating point failed, so those corners give no figure yet.
 
 The drawn core is not yet listed in `signoff/lpf.toml`, so the whole-circuit benches above still run its schematic.
 

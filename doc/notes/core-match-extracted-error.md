@@ -2,7 +2,9 @@
 
 ## Problem
 
-Bench `core_match` on the extracted core (run build/lead/core3, `signoff run signoff/core.toml`) gave the master against the slave integrator's unity-gain frequency as -0.57 % at tt, -2.84 % at ff_hot and +0.05 % at ss_hot, against a limit of 2 %. At ss_cold and ff_cold the transient deck's operating point failed, and so did its second run from a node set of its own transient op solution, so those corners gave no figure.
+Bench `core_match` on the extracted core (run build/lead/core3, `signoff run signoff/core.toml`, with tune_bias feeding IREF through its filter resistor, a change since taken out) gave the master against the slave integrator's unity-gain frequency as -0.57 % at tt, -2.84 % at ff_hot and +0.05 % at ss_hot, against a limit of 2 %. At ss_cold and ff_cold the transient deck's operating point failed, and so did its second run from a node set of its own transient op solution, so those corners gave no figure.
+
+In the clean-clone CI run of the design as committed it gave -0.57 % at tt and +0.10 % at ss_hot. The transient deck's operating point failed at ss_cold and ff_cold, and the small-signal deck's at ff_hot, each also from a node set.
 
 ## Cause
 

@@ -14,3 +14,7 @@ The small-signal deck held EN high. With EN high the master's DC state is the un
 
 - The small-signal deck holds EN low, so the master rests in its preset. Sample 3's small-signal deck then converged by dynamic gmin stepping and gave a gain of 0.9967 at 100 kHz. The slave sees the same bias lines either way.
 - A command bench whose deck fails its operating point solves that operating point alone, writes the transient op solution as a node set beside the deck, and runs the deck once more with it (`spice.run_solved`). The second run must converge without stepping failures, or the bench fails as before. Sample 9's held deck converged this way with VTUNE at 0.6000 V.
+
+## Result
+
+In the clean-clone CI run of this design, bench `matching` gave figures in 12 of the 16 samples, against 9 before. The held decks of samples 14 and 15 still failed their operating point when run again from the node set. The op-only deck of sample 7 left no solution to take a node set from, and the small-signal deck of sample 10 stopped with a time step too small. Bench `master_matching` took up the same retry and gave figures in 10 of 16 samples. Its deck starts the supply from zero, so the transient op solution that its node set comes from is taken at the DC values of the ramped sources.
