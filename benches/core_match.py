@@ -11,7 +11,6 @@ def main():
     parameters = {"vtune_hold": f"{vtune:.6f}"}
     try:
         # Run the master from its preset with VTUNE held
-        whole.fresh(folder, "tran.log", "ac.log")
         tran = spice.run_solved(spice.deck("benches/core_match_tran.sp", "tran", folder, header, netlist, parameters))
         whole.check_hold(spice.need(tran, "vtune_start")[0], vtune, "tran")
         vd_max, vd_min, first, last = spice.need(tran, "vd_max", "vd_min", "t_first", "t_last")

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from lpf import measure, spice
+from lpf import measure, spice, whole
 
 DECK = spice.ROOT / "benches/master.sp"
 FIGURES = ("vcm_op_v", "ibias_op_ua", "amplitude_mvpp", "amplitude_drift_pct", "startup_us",
@@ -45,8 +45,7 @@ def main():
     print(f"master_matching: deck done in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
 
     # Report the rows' figures and the nodes that prove the operating point
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    whole.report(values)
     return 0
 
 
