@@ -34,7 +34,7 @@ Every figure below comes from the schematic, from the clean-clone CI run (`.ci/r
 | CMFB phase margin, worst node | at least 45 degrees | 61.5 degrees at code 0 | 58.9 degrees at ff_cold | `gm_cell` |
 | Master start-up | at most 10 us | 1.8 us | 2.6 us at ss_hot | `master` |
 
-The searched codes are 7 at tt, 4 at ff_hot and 0 at ss_hot. ngspice stops the lock transient at ss_cold and ff_cold with a time step too small, so those corners give no held figures. In the mismatch run 4 of the 16 samples give no figure, 3 because their operating point fails even from a node set of its own transient op solution and one because a transient stops. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
+The searched codes are 7 at tt, 4 at ff_hot and 0 at ss_hot. ngspice stops the lock transient at ss_cold and ff_cold with a time step too small, so those corners give no held figures. In the mismatch run 4 of the 16 samples give no figure, because their operating point fails even from a node set of their own transient op solution, or leaves no solution to take one from. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
 ## Drawn core
 

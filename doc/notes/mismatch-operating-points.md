@@ -17,4 +17,4 @@ The small-signal deck held EN high. With EN high the master's DC state is the un
 
 ## Result
 
-In the clean-clone CI run of this design, bench `matching` gave figures in 12 of the 16 samples, against 9 before. The held decks of samples 14 and 15 still failed their operating point when run again from the node set. The op-only deck of sample 7 left no solution to take a node set from, and the small-signal deck of sample 10 stopped with a time step too small. Bench `master_matching` took up the same retry and gave figures in 10 of 16 samples.
+In the clean-clone CI run of this design, bench `matching` gave figures in 12 of the 16 samples, against 9 before. The held decks of samples 14 and 15 still failed their operating point when run again from the node set. The op-only deck of sample 7 left no solution to take a node set from, and the small-signal deck of sample 10 failed its operating point from the node set too, its transient op stopping with a time step too small. Bench `master_matching` took up the same retry and gave figures in 10 of 16 samples.
