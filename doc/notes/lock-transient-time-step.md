@@ -40,3 +40,9 @@ XR1 had zero volts across it, since only gate current flowed between the diode a
 The lock deck at ss_cold and ff_cold (bench `tuned`, schematic) with those changes still stopped: at 82.25 us and 101.25 us, 1 ns into a CLK edge, with the cause unrecorded. With the search logic's clock moved from 1.1 ns to 4 ns after each CLK edge, the stops came at 60.53 us (node IREF) at ss_cold and 56.75 us at ff_cold, again 1 ns into a CLK edge, where the transistor divider switches. A lock with the truncation tolerance of code-model decks left at 1 had not reached its end after 37 minutes of CPU at either corner, against the 20 minutes a corner that CI allows, so the lock deck keeps 3.
 
 In a whole run with both changes (run build/lead/whole), the lock stopped at tt as well, at 63.5 us naming IREF after 1190 s of analysis, where it had passed in about 10 minutes before. Both changes were taken out again: tune_bias keeps the diode at IREF and XR1 to NREF, and the search logic is clocked 1.1 ns after each CLK edge. The cause of the stops in the lock is still open.
+
+## Trials on the current tolerance
+
+Bench `pfd_cp` at the crossing ss, 1.32 V, -40 C, wcs passives (run build/lead/pfdtrial, schematic, cut to 13.2 us) stops with the trapezoidal rule at 12.9037 us, where the slow master's falling edge crosses half the supply, naming NREF. It stopped at the same instant with 2 pF in place of 200 fF on NREF, with `itl4=50`, and at 6.88 us with `chgtol=1e-12`. With `abstol=1e-10` it passed, and with gear integration it passed too.
+
+The lock deck at ss_cold with `abstol=1e-10` (run build/lead/abstol_ss_cold, schematic) stopped at 1.83 us, naming IREF, where it had stopped at 82.25 us without it. The option was taken out again. The current tolerance moves the stop in the lock deck as every change before it did.
