@@ -283,12 +283,12 @@ proc entry_height {entry} {
     lassign $entry kind name instance
     switch $kind {
         mos - dummy {
-            return [lindex [device $name $instance] 2]
+            return [expr {[lindex [device $name $instance] 2] / [parts $entry]}]
         }
         res {
             lassign [dict get [circuit $name] $instance] nets model params
             set l [microns [dict get $params l]]
-            return [expr {$l / [segments $l] + 1.0}]
+            return [expr {$l / [segments $l] + ([lindex $entry 3] eq "interleaved" ? 3.5 : 1.0)}]
         }
         cap {
             lassign [dict get [circuit $name] $instance] nets model params
@@ -301,6 +301,12 @@ proc entry_height {entry} {
     }
 }
 
+# Parts that a row entry splits its device into, its fourth word
+proc parts {entry} {
+    set count [lindex $entry 3]
+    return [expr {$count eq "" ? 1 : $count}]
+}
+
 # Segments of a resistor, an even count so both ends sit at the bottom
 proc segments {l} {
     global segment_max
@@ -309,34 +315,93 @@ proc segments {l} {
 
 # Place a straight rsil in segments joined by metal2 jumpers
 # Magic extracts its own snake rsil with both ends on one node, so the
-# resistor is straight segments in series.
-proc resistor {cell x y w l plus minus} {
+# resistor is straight segments in series. An interleaved resistor puts the
+# half from its plus end on the even places and the half from its minus end on
+# the odd places, so that a gradient across the row reaches both halves alike.
+proc resistor {cell x y w l plus minus {interleave 0}} {
     global resistor_pitch
     set count [segments $l]
     set length [format %.2f [expr {$l / $count}]]
     set segment [generate rsil w $w l $length bar 0 guard 0]
+    set bare [generate rsil w $w l $length bar 0 guard 0 vias 0]
     load $cell -silent
     set pitch [expr {$w + $resistor_pitch}]
     set x [expr {$x + 0.5}]
-    for {set i 0} {$i < $count} {incr i} {
-        place $segment [expr {$x + $i * $pitch}] $y
-    }
     set end [expr {$length / 2 + 0.2}]
+    set out [expr {$end + 1.0}]
     set half [expr {$w / 2 - 0.07}]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set py [expr {$y + ($i % 2 ? -$end : $end)}]
-        set px [expr {$x + $i * $pitch}]
-        rect m2 [expr {$px - $half}] [expr {$py - 0.1}] [expr {$px + $pitch + $half}] [expr {$py + 0.1}]
+
+    # Order the segments along the chain
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {!$interleave} {
+            lappend places $k
+        } elseif {$k < $count / 2} {
+            lappend places [expr {2 * $k}]
+        } else {
+            lappend places [expr {2 * ($count - 1 - $k) + 1}]
+        }
     }
-    set py [expr {$y - $end}]
-    foreach {i net} [list 0 $plus [expr {$count - 1}] $minus] {
+
+    # Place the segments, the odd places of an interleaved resistor without end vias
+    for {set i 0} {$i < $count} {incr i} {
+        set odd [expr {$interleave && $i % 2}]
         set px [expr {$x + $i * $pitch}]
-        rect m2 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$py + 0.25}]
-        rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        place [expr {$odd ? $bare : $segment}] $px $y
+        if {!$odd} continue
+
+        # Carry each odd end out on metal1 and up to metal3, clear of the even jumpers
+        foreach sign {1 -1} {
+            set y1 [expr {$y + $sign * ($end - 0.2)}]
+            set y2 [expr {$y + $sign * ($out + 0.25)}]
+            set py [expr {$y + $sign * $out}]
+            rect m1 [expr {$px - $half}] [expr {min($y1, $y2)}] [expr {$px + $half}] [expr {max($y1, $y2)}]
+            rect via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+            rect m2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+            rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+            rect m3 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.3}]
+        }
+    }
+
+    # Join the chain, even places on metal2 at the ends, odd places on metal3 further out
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set a [lindex $places $k]
+        set b [lindex $places [expr {$k + 1}]]
+        set sign [expr {$k % 2 ? -1 : 1}]
+        set left [expr {$x + min($a, $b) * $pitch}]
+        set right [expr {$x + max($a, $b) * $pitch}]
+        if {$interleave && $a % 2 && $b % 2} {
+            set py [expr {$y + $sign * $out}]
+            rect m3 [expr {$left - 0.15}] [expr {$py - 0.15}] [expr {$right + 0.15}] [expr {$py + 0.15}]
+        } elseif {$interleave && ($a + $b) % 2} {
+            # Turn the middle jumper out to the odd place's pad
+            set py [expr {$y + $sign * $end}]
+            set po [expr {$y + $sign * $out}]
+            rect m2 [expr {$left - $half}] [expr {min($py, $po) - 0.1}] [expr {$left + $half}] [expr {max($py, $po) + 0.1}]
+            rect m2 [expr {$left - 0.1}] [expr {$po - 0.1}] [expr {$right + 0.1}] [expr {$po + 0.1}]
+        } else {
+            set py [expr {$y + $sign * $end}]
+            rect m2 [expr {$left - $half}] [expr {$py - 0.1}] [expr {$right + $half}] [expr {$py + 0.1}]
+        }
+    }
+
+    # Bring both ends to terminals below the resistor
+    foreach {k net} [list 0 $plus [expr {$count - 1}] $minus] {
+        set i [lindex $places $k]
+        set px [expr {$x + $i * $pitch}]
+        if {$interleave && $i % 2} {
+            set py [expr {$y - $out}]
+        } else {
+            set py [expr {$y - $end}]
+            rect m2 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$py + 0.25}]
+            rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        }
         rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
         terminal $net [expr {$px + 0.6}] $py down
     }
-    return [list [expr {$x + ($count - 1) * $pitch + 1.0}] [expr {$y - $end - 0.4}] [expr {$y + $end + 0.4}]]
+    set low [expr {$y - ($interleave ? $out + 0.25 : $end) - 0.4}]
+    set high [expr {$y + ($interleave ? $out + 0.25 : $end) + 0.4}]
+    return [list [expr {$x + ($count - 1) * $pitch + 1.0}] $low $high]
 }
 
 # Place one cap_cmim and bring both plates down to metal3 terminals
@@ -367,7 +432,9 @@ proc capacitor {cell x y w l plus minus} {
 # Place one row of entries and record its terminals
 # An entry is {mos CIRCUIT INSTANCE}, {dummy CIRCUIT INSTANCE} for one finger
 # of that size with every terminal on the rail, {res CIRCUIT INSTANCE},
-# {cap CIRCUIT INSTANCE} or {floor SIDE W L}.
+# {cap CIRCUIT INSTANCE} or {floor SIDE W L}. A fourth word on a mos or dummy
+# entry draws one of that many equal parts of the device, so that two devices
+# can interleave. LVS merges the parts again.
 proc row {cell y entries tap height} {
     global x_devices device_gap
     set x [expr {$x_devices + 2.5}]
@@ -376,6 +443,7 @@ proc row {cell y entries tap height} {
         lassign $entry kind name instance
         if {$kind in {mos dummy}} {
             lassign [device $name $instance] nets gencell w l nf
+            set w [format %.3f [expr {$w / [parts $entry]}]]
             if {$kind eq "dummy"} {
                 set nf 1
                 set nets [list $tap $tap $tap]
@@ -404,7 +472,7 @@ proc row {cell y entries tap height} {
             set w [microns [dict get $params w]]
             set l [microns [dict get $params l]]
             if {$kind eq "res"} {
-                set extent [resistor $cell $x $y $w $l $plus $minus]
+                set extent [resistor $cell $x $y $w $l $plus $minus [expr {[lindex $entry 3] eq "interleaved"}]]
             } else {
                 # Split a capacitor over the generator's 30 um into equal units
                 set split [expr {int(ceil(max($w, $l) / 30.0))}]
@@ -434,6 +502,33 @@ proc row {cell y entries tap height} {
     }
     climb $x_devices $ty $tap down
     return [list [expr {$ty - 0.6}] $top $x]
+}
+
+# Ring the cell's devices with a substrate tie on VSS
+# The ring runs a margin outside everything drawn so far and joins the VSS
+# line at x on metal3 or metal4 below that line's lower end at bottom.
+proc guard {x bottom layer} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set margin 2.0
+    set x1 [expr {$x1 - $margin}]; set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]; set y2 [expr {$y2 + $margin}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.8}] $x1 [expr {$y2 - 0.8}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.8}] $y2 [expr {$x2 - 0.8}] $y1 $x2 $y2] {
+        rect ptap $a $b $c $d
+        rect ptapc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+
+    # Climb from the ring to the VSS line
+    set ty [expr {$y1 + 0.4}]
+    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    rect m2 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
+    rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    rect m3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
+    if {$layer eq "m4"} {
+        rect via3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    }
+    rect $layer [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] $bottom
 }
 
 # Draw the channels between rows
@@ -539,6 +634,7 @@ proc block {cell rows ports names} {
             port make
         }
     }
+    guard [dict get $bus_x VSS] 0.5 m4
     select top cell
     set width [lindex [box values] 2]
     say "$cell: [box width] x [box height] um, [llength $nets] nets"
@@ -738,6 +834,7 @@ pin m6 [expr {$right - 4}] [expr {$array_top + 3}] $right [expr {$array_top + 7}
 pin m6 [expr {$right - 4}] -4 $right 0 OUTN
 set vx [dict get $bus_x VSS]
 pin m3 [expr {$vx - 0.6}] $bus_bottom [expr {$vx + 0.6}] [expr {$bus_bottom + 2}] VSS
+guard $vx [expr {$bus_bottom + 0.5}] m3
 
 select top cell
 say "step 1: cap_array [box width] x [box height] um"
@@ -761,9 +858,10 @@ set gm_rows {
         {mos gm_cmfb XM5} {mos gm_cmfb XM6} {dummy gm_cell XM11}
     }
     VSS 26 {
-        {dummy gm_cell XM1} {mos gm_cell XM1} {mos gm_cell XM2} {dummy gm_cell XM1}
+        {dummy gm_cell XM1 2} {mos gm_cell XM1 2} {mos gm_cell XM2 2} {mos gm_cell XM2 2} {mos gm_cell XM1 2}
+        {dummy gm_cell XM1 2}
         {dummy gm_cmfb XM1} {mos gm_cmfb XM1} {mos gm_cmfb XM2} {mos gm_cmfb XM4} {mos gm_cmfb XM3} {dummy gm_cmfb XM1}
-        {res gm_cell XR1}
+        {res gm_cell XR1 interleaved}
     }
     VSS 26 {
         {mos gm_cell XM13} {mos gm_cell XM14}
@@ -832,8 +930,10 @@ set limiter_rows {
         {mos limiter XLK} {mos limiter XMPI} {mos limiter XMKI} {dummy limiter XTD1}
     }
     VSS 50 {
-        {dummy limiter XMD1} {mos limiter XMD1} {mos limiter XMD2} {dummy limiter XMD1}
-        {dummy limiter XMN1} {mos limiter XMN1} {mos limiter XMN2} {dummy limiter XMN1}
+        {dummy limiter XMD1 2} {mos limiter XMD1 2} {mos limiter XMD2 2} {mos limiter XMD2 2} {mos limiter XMD1 2}
+        {dummy limiter XMD1 2}
+        {dummy limiter XMN1 2} {mos limiter XMN1 2} {mos limiter XMN2 2} {mos limiter XMN2 2} {mos limiter XMN1 2}
+        {dummy limiter XMN1 2}
         {dummy limiter XD1A} {mos limiter XD1A} {mos limiter XD1B} {mos limiter XD2A} {mos limiter XD2B} {dummy limiter XD1A}
     }
     VSS 50 {
@@ -872,8 +972,9 @@ set comparator_rows {
         {mos comparator xmirror1} {mos comparator xmirror2}
     }
     VSS 26 {
-        {dummy comparator xin1} {mos comparator xin1} {mos comparator xin2} {dummy comparator xin1}
-        {dummy core XDP} {mos core XDP} {mos core XDN} {dummy core XDP}
+        {dummy comparator xin1 2} {mos comparator xin1 2} {mos comparator xin2 2} {mos comparator xin2 2}
+        {mos comparator xin1 2} {dummy comparator xin1 2}
+        {dummy core XDP 2} {mos core XDP 2} {mos core XDN 2} {mos core XDN 2} {mos core XDP 2} {dummy core XDP 2}
         {mos comparator xbuffer1n} {mos comparator xbuffer2n}
     }
     VDD 26 {
