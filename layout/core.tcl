@@ -670,9 +670,10 @@ load cap_array -silent
 
 set unit 26.17
 set pitch_x 30.37
-set pitch_y 37.37
-set channel 10.0
+set pitch_y 39.37
+set channel 12.0
 set x0 40.0
+set drop 36.0
 
 # Generate the unit cells
 # The floating pair and the floor are split in two cells each, width kept at the
@@ -682,13 +683,15 @@ set cell_float [generate cap_cmim w $unit l [format %.2f [expr {$float_cell / 1.
 set cell_floor [generate cap_cmim w $unit l [format %.2f [expr {$floor_cell / 1.5e-15 / $unit}]]]
 load cap_array -silent
 
-# Rows from the bottom, four units a row, P column then N column
+# Rows from the bottom, four units a row
+# Each entry is a P and an N cell, P first in the left half and N first in the
+# right half, so that both sides and every bit but bit 0 share one centroid.
 set rows {
-    {b3 b0 - b3}
+    {b3 f - b3}
     {b3 b2 b2 b3}
     {b1 c c b1}
     {b3 b2 b2 b3}
-    {f b3 b3 f}
+    {b3 b0 f b3}
 }
 
 # Left bus lines on metal3
@@ -700,7 +703,7 @@ foreach net $buses {
     incr i
 }
 set top_y [expr {[llength $rows] * $pitch_y + 7.0}]
-set bus_bottom -56.0
+set bus_bottom [expr {-56.0 - $drop}]
 foreach net $buses {
     set bx [dict get $bus_x $net]
     rect m3 [expr {$bx - 0.6}] $bus_bottom [expr {$bx + 0.6}] $top_y
@@ -720,7 +723,7 @@ foreach row $rows {
     foreach kind $row {
         foreach side {P N} {
             if {$kind eq "-"} continue
-            set c [expr {2 * $u + ($side eq "N")}]
+            set c [expr {2 * $u + (($side eq "N") == ($u < 2))}]
             set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
             set cy [expr {$yb + $unit / 2 + 0.6}]
             switch -glob $kind {
@@ -770,7 +773,7 @@ set columns 8
 set array_top [expr {[llength $rows] * $pitch_y}]
 for {set c 0} {$c < $columns} {incr c} {
     set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
-    if {$c % 2 == 0} {
+    if {($c % 2 == 0) == ($c < 4)} {
         rect m6 [expr {$cx - 4}] [expr {$channel + 2}] [expr {$cx + 4}] [expr {$array_top + 7}]
     } else {
         rect m6 [expr {$cx - 4}] -4 [expr {$cx + 4}] [expr {$array_top - $pitch_y + $channel + $unit - 2}]
@@ -784,10 +787,56 @@ stack $px [expr {$array_top + 5}]
 rect m6 [expr {$nx - 2}] -4 $right 0
 stack $nx -2
 
+# Ring the array with dummy units, both plates on VSS
+# The ring's rows sit beyond the OUTP and OUTN buses. Metal5 and TopMetal1
+# strips join the units of each side, clear of both buses, and meet through
+# TopVia1 in the gaps between units. The switches sit the ring's height lower.
+set ring_bottom [expr {-6.0 - $unit / 2 - 0.6}]
+set ring_top [expr {$array_top + 10.0 + $unit / 2 + 0.6}]
+set ring_left [expr {$x0 - $pitch_x + $unit / 2 + 0.6}]
+set ring_right [expr {$x0 + $columns * $pitch_x + $unit / 2 + 0.6}]
+set dummies 0
+for {set c -1} {$c <= $columns} {incr c} {
+    set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
+    foreach cy [list $ring_bottom $ring_top] {
+        place $cell_bank $cx $cy
+        incr dummies
+    }
+    if {$c >= 0 && $c < $columns} continue
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        place $cell_bank $cx [expr {$r * $pitch_y + $channel + $unit / 2 + 0.6}]
+        incr dummies
+    }
+}
+foreach cy [list $ring_bottom $ring_top] {
+    foreach layer {m5 m6} {
+        rect $layer $ring_left [expr {$cy - 3.0}] $ring_right [expr {$cy + 3.0}]
+    }
+}
+foreach {a b} [list [expr {$ring_left - 12.0}] [expr {$ring_left - 5.0}] [expr {$ring_right + 5.0}] [expr {$ring_right + 12.0}]] {
+    foreach layer {m5 m6} {
+        rect $layer $a $ring_bottom $b $ring_top
+    }
+    set vx [expr {($a + $b) / 2}]
+    for {set r 0} {$r <= [llength $rows]} {incr r} {
+        set vy [expr {$r * $pitch_y + $channel - 5.0}]
+        if {$r == 0} {set vy [expr {($ring_bottom + $unit / 2 + $channel) / 2}]}
+        rect via5 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
+    }
+}
+
+# Tie the ring to the VSS line below its lower row
+set vx [dict get $bus_x VSS]
+set vy [expr {$ring_bottom - $unit / 2 - 4.0}]
+rect m5 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$ring_bottom - 2.0}]
+rect via4 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$vy + 0.5}]
+rect via3 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$vy + 0.5}]
+say "step 1: $dummies dummy units in the ring"
+
 # Place the bank switches below the array
 # One NMOS a bit and a side, 3 um a unit, its fingers scaled with the bit's units.
 set sx [expr {[dict get $bus_x OUTN] + 8}]
-set sy -12.0
+set sy [expr {-12.0 - $drop}]
 foreach bit {0 1 2 3} {
     set fingers [expr {1 << $bit}]
     foreach side {P N} {
@@ -886,7 +935,7 @@ if {$stop < 3} {
 # so that no jog crosses a line of another net.
 say "step 3: integrator"
 load integrator -silent
-set gm_y [expr {-56.0 - 16.0 - $gm_top}]
+set gm_y [expr {$bus_bottom - 16.0 - $gm_top}]
 place cap_array 0 0
 place gm_cell 0 $gm_y
 set array_bus {VSS 28.0 OUTP 31.0 OUTN 34.0}
@@ -894,8 +943,8 @@ set jog 0
 foreach net {VSS OUTP OUTN} {
     set ax [dict get $array_bus $net]
     set gx [dict get $gm_bus $net]
-    set jy [expr {-58.0 - 3.0 * $jog}]
-    rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] -55.0
+    set jy [expr {$bus_bottom - 2.0 - 3.0 * $jog}]
+    rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] [expr {$bus_bottom + 1.0}]
     rect m3 [expr {min($gx - 0.3, $ax - 0.6)}] [expr {$jy - 0.3}] [expr {max($gx + 0.3, $ax + 0.6)}] [expr {$jy + 0.3}]
     rect m4 [expr {$gx - 0.3}] [expr {$gm_y + $gm_top - 1.0}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
     rect via3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
