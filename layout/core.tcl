@@ -274,6 +274,9 @@ proc entry_nets {entry tap} {
         floor {
             return [list [lindex $entry 1] VSS]
         }
+        plate {
+            return [list [lindex $entry 1]]
+        }
     }
 }
 
@@ -297,6 +300,9 @@ proc entry_height {entry} {
         }
         floor {
             return [expr {[lindex $entry 3] + 8.0}]
+        }
+        plate {
+            return [expr {[lindex $entry 3] + 2.0}]
         }
     }
 }
@@ -429,10 +435,22 @@ proc capacitor {cell x y w l plus minus} {
     return [list [expr {$x + $w + 1.2}] [expr {$py - 1.2}] [expr {$edge + $l + 1.2}]]
 }
 
+# Draw a metal1 comb over the substrate as a wiring load on one net
+# Fingers of 10 um on a 2 um spine stay under the 30 um width that needs slits.
+proc plate {x y w l net} {
+    set y1 [expr {$y - $l / 2}]
+    rect m1 $x $y1 [expr {$x + $w}] [expr {$y1 + 2.0}]
+    for {set fx $x} {$fx + 10.0 <= $x + $w + 0.01} {set fx [expr {$fx + 12.0}]} {
+        rect m1 $fx $y1 [expr {$fx + 10.0}] [expr {$y + $l / 2}]
+    }
+    climb [expr {$x + 0.5}] [expr {$y1 + 0.5}] $net down
+    return [list [expr {$x + $w}] [expr {$y1 - 0.5}] [expr {$y + $l / 2}]]
+}
+
 # Place one row of entries and record its terminals
 # An entry is {mos CIRCUIT INSTANCE}, {dummy CIRCUIT INSTANCE} for one finger
 # of that size with every terminal on the rail, {res CIRCUIT INSTANCE},
-# {cap CIRCUIT INSTANCE} or {floor SIDE W L}. A fourth word on a mos or dummy
+# {cap CIRCUIT INSTANCE}, {floor SIDE W L} or {plate NET W L}. A fourth word on a mos or dummy
 # entry draws one of that many equal parts of the device, so that two devices
 # can interleave. LVS merges the parts again.
 proc row {cell y entries tap height} {
@@ -466,6 +484,9 @@ proc row {cell y entries tap height} {
         if {$kind eq "floor"} {
             lassign $entry kind side w l
             set extent [capacitor $cell $x $y $w $l $side VSS]
+        } elseif {$kind eq "plate"} {
+            lassign $entry kind net w l
+            set extent [plate $x $y $w $l $net]
         } else {
             lassign [dict get [circuit $name] $instance] nets model params
             lassign [lmap net [lrange $nets 0 1] {rename $net}] plus minus
@@ -1036,10 +1057,26 @@ set comparator_names {INP X1P INN X1N OUT OSC}
 set comparator_ports {X1P X1N X2P X2N OSC NREF VDD VSS}
 lassign [block comparator $comparator_rows $comparator_ports $comparator_names] comparator_bus comparator_top comparator_width
 
-# Draw the slave's extra floor, cload a side
+# Draw the slave's extra floor, cload a side, and its wiring load
+# The master's nodes also run to the limiter and the comparator, so they carry
+# more wiring than the slave's. A metal1 plate a side over the substrate gives
+# the slave's nodes that difference as wiring, so that it needs no device in
+# the schematic and stays the same at every corner, as the master's wiring does.
 say "step 6: slave floor"
 set side [format %.2f [expr {sqrt($cload / 1.5e-15)}]]
-set floor_rows [list VSS 26 [list [list floor S1P $side $side] [list floor S1N $side $side]]]
+# Size the comb so that the extracted slave nodes carry the geometric mean of
+# the master nodes' wiring. The comb's own estimate is 189 fF for the 188 fF
+# that extraction adds, since its fingers shade each other's fringe.
+set balance 189.0
+set area_cap 0.035015
+set fringe_cap 0.039585
+set fingers 6
+set width [expr {12.0 * $fingers - 2.0}]
+set spine [expr {$width * (2.0 * $area_cap + 2.0 * $fringe_cap) + $fingers * 10.0 * $fringe_cap}]
+set plate [format %.2f [expr {($balance - $spine) / ($fingers * (10.0 * $area_cap + 2.0 * $fringe_cap))}]]
+set floor_rows [list VSS 26 [list [list floor S1P $side $side] [list floor S1N $side $side]] \
+    VSS 26 [list [list plate S1P $width $plate] [list plate S1N $width $plate]]]
+say "step 6: wiring comb $width x $plate um a side for $balance fF"
 set floor_ports {S1P S1N VSS}
 lassign [block slave_floor $floor_rows $floor_ports {}] floor_bus floor_top floor_width
 # Assemble the core
