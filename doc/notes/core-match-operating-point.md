@@ -21,3 +21,11 @@ In the whole run (build/lay/signoff) the op of `.ac` converged at ss_cold, ff_ho
 Bench `core_match` is now a command bench (`benches/core_match.py`) with two decks, as bench `tuned` has. The transient deck starts from the supply, IREF and VTUNE at their final values and raises EN at 1 us, so its operating point has the master in its preset. The small-signal deck holds EN low. Each deck whose operating point fails is solved again from a node set of its own transient op solution (`spice.run_solved`), and each must show VTUNE within 1 mV of its hold. The row core_operating_point and its figure op_ok were dropped, since the bench now fails on a bias it cannot prove.
 
 At tt on the extracted core (run build/lead/cm1) both decks converged without stepping failures and gave a master of 970.1 kHz against a slave unity-gain frequency of 975.7 kHz, an error of -0.57 %.
+
+## Node set from the schematic
+
+The decks' operating point on the extracted core still failed dynamic gmin, true gmin and source stepping at ss_cold and ff_cold (transient deck) and at ff_hot (small-signal deck), and again from a node set of its own transient op. That transient op is no DC solution. It leaves the bottom plates of the switched-off bank bits (XP0, XN0, XP3, XN3 at code 6) at 0.60 to 0.68 V, held only by their capacitors, where the true DC level is near VSS. A node set of those 16 nodes at 0 V alone did not converge either (run build/layout-runs/optrial, ss_cold).
+
+The same deck with the core's schematic in place of its extraction converged at ss_cold by dynamic gmin stepping in 1.8 s. From a node set of that solution, with each name mapped as the extraction writes it (xm1.xb.xp0 becoming xm1_xb_xp0), the extracted deck converged with no stepping at all in 3.3 s. Bench `core_match` now solves each deck on the schematic first and writes the node set of the 206 nodes that both netlists share into the deck (`schematic_start` in `benches/core_match.py`). The deck then runs through `spice.run_solved` as before, so a failed operating point still stops the run. Every check of the bench stands.
+
+In the runs of the comb layout (build/layout-runs/final-tt, final-ff_hot, final-ss_hot, start-ss_cold and start-ff_cold) no deck's log shows a stepping note or a transient op, and both decks held VTUNE on its hold at every corner.
