@@ -450,9 +450,9 @@ proc plate {x y w l net} {
 # Place one row of entries and record its terminals
 # An entry is {mos CIRCUIT INSTANCE}, {dummy CIRCUIT INSTANCE} for one finger
 # of that size with every terminal on the rail, {res CIRCUIT INSTANCE},
-# {cap CIRCUIT INSTANCE}, {floor SIDE W L} or {plate NET W L}. A fourth word on a mos or dummy
-# entry draws one of that many equal parts of the device, so that two devices
-# can interleave. LVS merges the parts again.
+# {cap CIRCUIT INSTANCE}, {floor SIDE W L} or {plate NET W L}. A fourth word
+# on a mos or dummy entry draws one of that many equal parts of the device, so
+# that two devices can interleave. LVS merges the parts again.
 proc row {cell y entries tap height} {
     global x_devices device_gap
     set x [expr {$x_devices + 2.5}]
@@ -526,8 +526,8 @@ proc row {cell y entries tap height} {
 }
 
 # Ring the cell's devices with a substrate tie on VSS
-# The ring runs a margin outside everything drawn so far and joins the VSS
-# line at x on metal3 or metal4 below that line's lower end at bottom.
+# The ring runs a margin outside everything drawn so far. It climbs to the VSS
+# line at x on metal3 or metal4, up to that line's lower end at bottom.
 proc guard {x bottom layer} {
     select top cell
     lassign [box values] x1 y1 x2 y2
