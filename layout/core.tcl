@@ -274,6 +274,9 @@ proc entry_nets {entry tap} {
         floor {
             return [list [lindex $entry 1] VSS]
         }
+        plate {
+            return [list [lindex $entry 1]]
+        }
     }
 }
 
@@ -283,12 +286,12 @@ proc entry_height {entry} {
     lassign $entry kind name instance
     switch $kind {
         mos - dummy {
-            return [lindex [device $name $instance] 2]
+            return [expr {[lindex [device $name $instance] 2] / [parts $entry]}]
         }
         res {
             lassign [dict get [circuit $name] $instance] nets model params
             set l [microns [dict get $params l]]
-            return [expr {$l / [segments $l] + 1.0}]
+            return [expr {$l / [segments $l] + ([lindex $entry 3] eq "interleaved" ? 3.5 : 1.0)}]
         }
         cap {
             lassign [dict get [circuit $name] $instance] nets model params
@@ -298,7 +301,16 @@ proc entry_height {entry} {
         floor {
             return [expr {[lindex $entry 3] + 8.0}]
         }
+        plate {
+            return [expr {[lindex $entry 3] + 2.0}]
+        }
     }
+}
+
+# Parts that a row entry splits its device into, its fourth word
+proc parts {entry} {
+    set count [lindex $entry 3]
+    return [expr {$count eq "" ? 1 : $count}]
 }
 
 # Segments of a resistor, an even count so both ends sit at the bottom
@@ -309,34 +321,93 @@ proc segments {l} {
 
 # Place a straight rsil in segments joined by metal2 jumpers
 # Magic extracts its own snake rsil with both ends on one node, so the
-# resistor is straight segments in series.
-proc resistor {cell x y w l plus minus} {
+# resistor is straight segments in series. An interleaved resistor puts the
+# half from its plus end on the even places and the half from its minus end on
+# the odd places, so that a gradient across the row reaches both halves alike.
+proc resistor {cell x y w l plus minus {interleave 0}} {
     global resistor_pitch
     set count [segments $l]
     set length [format %.2f [expr {$l / $count}]]
     set segment [generate rsil w $w l $length bar 0 guard 0]
+    set bare [generate rsil w $w l $length bar 0 guard 0 vias 0]
     load $cell -silent
     set pitch [expr {$w + $resistor_pitch}]
     set x [expr {$x + 0.5}]
-    for {set i 0} {$i < $count} {incr i} {
-        place $segment [expr {$x + $i * $pitch}] $y
-    }
     set end [expr {$length / 2 + 0.2}]
+    set out [expr {$end + 1.0}]
     set half [expr {$w / 2 - 0.07}]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set py [expr {$y + ($i % 2 ? -$end : $end)}]
-        set px [expr {$x + $i * $pitch}]
-        rect m2 [expr {$px - $half}] [expr {$py - 0.1}] [expr {$px + $pitch + $half}] [expr {$py + 0.1}]
+
+    # Order the segments along the chain
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {!$interleave} {
+            lappend places $k
+        } elseif {$k < $count / 2} {
+            lappend places [expr {2 * $k}]
+        } else {
+            lappend places [expr {2 * ($count - 1 - $k) + 1}]
+        }
     }
-    set py [expr {$y - $end}]
-    foreach {i net} [list 0 $plus [expr {$count - 1}] $minus] {
+
+    # Place the segments, the odd places of an interleaved resistor without end vias
+    for {set i 0} {$i < $count} {incr i} {
+        set odd [expr {$interleave && $i % 2}]
         set px [expr {$x + $i * $pitch}]
-        rect m2 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$py + 0.25}]
-        rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        place [expr {$odd ? $bare : $segment}] $px $y
+        if {!$odd} continue
+
+        # Carry each odd end out on metal1 and up to metal3, clear of the even jumpers
+        foreach sign {1 -1} {
+            set y1 [expr {$y + $sign * ($end - 0.2)}]
+            set y2 [expr {$y + $sign * ($out + 0.25)}]
+            set py [expr {$y + $sign * $out}]
+            rect m1 [expr {$px - $half}] [expr {min($y1, $y2)}] [expr {$px + $half}] [expr {max($y1, $y2)}]
+            rect via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+            rect m2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+            rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+            rect m3 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.3}]
+        }
+    }
+
+    # Join the chain, even places on metal2 at the ends, odd places on metal3 further out
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set a [lindex $places $k]
+        set b [lindex $places [expr {$k + 1}]]
+        set sign [expr {$k % 2 ? -1 : 1}]
+        set left [expr {$x + min($a, $b) * $pitch}]
+        set right [expr {$x + max($a, $b) * $pitch}]
+        if {$interleave && $a % 2 && $b % 2} {
+            set py [expr {$y + $sign * $out}]
+            rect m3 [expr {$left - 0.15}] [expr {$py - 0.15}] [expr {$right + 0.15}] [expr {$py + 0.15}]
+        } elseif {$interleave && ($a + $b) % 2} {
+            # Turn the middle jumper out to the odd place's pad
+            set py [expr {$y + $sign * $end}]
+            set po [expr {$y + $sign * $out}]
+            rect m2 [expr {$left - $half}] [expr {min($py, $po) - 0.1}] [expr {$left + $half}] [expr {max($py, $po) + 0.1}]
+            rect m2 [expr {$left - 0.1}] [expr {$po - 0.1}] [expr {$right + 0.1}] [expr {$po + 0.1}]
+        } else {
+            set py [expr {$y + $sign * $end}]
+            rect m2 [expr {$left - $half}] [expr {$py - 0.1}] [expr {$right + $half}] [expr {$py + 0.1}]
+        }
+    }
+
+    # Bring both ends to terminals below the resistor
+    foreach {k net} [list 0 $plus [expr {$count - 1}] $minus] {
+        set i [lindex $places $k]
+        set px [expr {$x + $i * $pitch}]
+        if {$interleave && $i % 2} {
+            set py [expr {$y - $out}]
+        } else {
+            set py [expr {$y - $end}]
+            rect m2 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$py + 0.25}]
+            rect via2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        }
         rect m3 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.75}] [expr {$py + 0.15}]
         terminal $net [expr {$px + 0.6}] $py down
     }
-    return [list [expr {$x + ($count - 1) * $pitch + 1.0}] [expr {$y - $end - 0.4}] [expr {$y + $end + 0.4}]]
+    set low [expr {$y - ($interleave ? $out + 0.25 : $end) - 0.4}]
+    set high [expr {$y + ($interleave ? $out + 0.25 : $end) + 0.4}]
+    return [list [expr {$x + ($count - 1) * $pitch + 1.0}] $low $high]
 }
 
 # Place one cap_cmim and bring both plates down to metal3 terminals
@@ -364,10 +435,24 @@ proc capacitor {cell x y w l plus minus} {
     return [list [expr {$x + $w + 1.2}] [expr {$py - 1.2}] [expr {$edge + $l + 1.2}]]
 }
 
+# Draw a metal1 comb over the substrate as a wiring load on one net
+# Fingers of 10 um on a 2 um spine stay under the 30 um width that needs slits.
+proc plate {x y w l net} {
+    set y1 [expr {$y - $l / 2}]
+    rect m1 $x $y1 [expr {$x + $w}] [expr {$y1 + 2.0}]
+    for {set fx $x} {$fx + 10.0 <= $x + $w + 0.01} {set fx [expr {$fx + 12.0}]} {
+        rect m1 $fx $y1 [expr {$fx + 10.0}] [expr {$y + $l / 2}]
+    }
+    climb [expr {$x + 0.5}] [expr {$y1 + 0.5}] $net down
+    return [list [expr {$x + $w}] [expr {$y1 - 0.5}] [expr {$y + $l / 2}]]
+}
+
 # Place one row of entries and record its terminals
 # An entry is {mos CIRCUIT INSTANCE}, {dummy CIRCUIT INSTANCE} for one finger
 # of that size with every terminal on the rail, {res CIRCUIT INSTANCE},
-# {cap CIRCUIT INSTANCE} or {floor SIDE W L}.
+# {cap CIRCUIT INSTANCE}, {floor SIDE W L} or {plate NET W L}. A fourth word
+# on a mos or dummy entry draws one of that many equal parts of the device, so
+# that two devices can interleave. LVS merges the parts again.
 proc row {cell y entries tap height} {
     global x_devices device_gap
     set x [expr {$x_devices + 2.5}]
@@ -376,6 +461,7 @@ proc row {cell y entries tap height} {
         lassign $entry kind name instance
         if {$kind in {mos dummy}} {
             lassign [device $name $instance] nets gencell w l nf
+            set w [format %.3f [expr {$w / [parts $entry]}]]
             if {$kind eq "dummy"} {
                 set nf 1
                 set nets [list $tap $tap $tap]
@@ -398,13 +484,16 @@ proc row {cell y entries tap height} {
         if {$kind eq "floor"} {
             lassign $entry kind side w l
             set extent [capacitor $cell $x $y $w $l $side VSS]
+        } elseif {$kind eq "plate"} {
+            lassign $entry kind net w l
+            set extent [plate $x $y $w $l $net]
         } else {
             lassign [dict get [circuit $name] $instance] nets model params
             lassign [lmap net [lrange $nets 0 1] {rename $net}] plus minus
             set w [microns [dict get $params w]]
             set l [microns [dict get $params l]]
             if {$kind eq "res"} {
-                set extent [resistor $cell $x $y $w $l $plus $minus]
+                set extent [resistor $cell $x $y $w $l $plus $minus [expr {[lindex $entry 3] eq "interleaved"}]]
             } else {
                 # Split a capacitor over the generator's 30 um into equal units
                 set split [expr {int(ceil(max($w, $l) / 30.0))}]
@@ -434,6 +523,33 @@ proc row {cell y entries tap height} {
     }
     climb $x_devices $ty $tap down
     return [list [expr {$ty - 0.6}] $top $x]
+}
+
+# Ring the cell's devices with a substrate tie on VSS
+# The ring runs a margin outside everything drawn so far. It climbs to the VSS
+# line at x on metal3 or metal4, up to that line's lower end at bottom.
+proc guard {x bottom layer} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set margin 2.0
+    set x1 [expr {$x1 - $margin}]; set y1 [expr {$y1 - $margin}]
+    set x2 [expr {$x2 + $margin}]; set y2 [expr {$y2 + $margin}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.8}] $x1 [expr {$y2 - 0.8}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.8}] $y2 [expr {$x2 - 0.8}] $y1 $x2 $y2] {
+        rect ptap $a $b $c $d
+        rect ptapc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+
+    # Climb from the ring to the VSS line
+    set ty [expr {$y1 + 0.4}]
+    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    rect m2 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
+    rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    rect m3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
+    if {$layer eq "m4"} {
+        rect via3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    }
+    rect $layer [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] $bottom
 }
 
 # Draw the channels between rows
@@ -539,6 +655,7 @@ proc block {cell rows ports names} {
             port make
         }
     }
+    guard [dict get $bus_x VSS] 0.5 m4
     select top cell
     set width [lindex [box values] 2]
     say "$cell: [box width] x [box height] um, [llength $nets] nets"
@@ -574,9 +691,10 @@ load cap_array -silent
 
 set unit 26.17
 set pitch_x 30.37
-set pitch_y 37.37
-set channel 10.0
+set pitch_y 39.37
+set channel 12.0
 set x0 40.0
+set drop 36.0
 
 # Generate the unit cells
 # The floating pair and the floor are split in two cells each, width kept at the
@@ -586,13 +704,15 @@ set cell_float [generate cap_cmim w $unit l [format %.2f [expr {$float_cell / 1.
 set cell_floor [generate cap_cmim w $unit l [format %.2f [expr {$floor_cell / 1.5e-15 / $unit}]]]
 load cap_array -silent
 
-# Rows from the bottom, four units a row, P column then N column
+# Rows from the bottom, four units a row
+# Each entry is a P and an N cell, P first in the left half and N first in the
+# right half, so that both sides and every bit but bit 0 share one centroid.
 set rows {
-    {b3 b0 - b3}
+    {b3 f - b3}
     {b3 b2 b2 b3}
     {b1 c c b1}
     {b3 b2 b2 b3}
-    {f b3 b3 f}
+    {b3 b0 f b3}
 }
 
 # Left bus lines on metal3
@@ -604,7 +724,7 @@ foreach net $buses {
     incr i
 }
 set top_y [expr {[llength $rows] * $pitch_y + 7.0}]
-set bus_bottom -56.0
+set bus_bottom [expr {-56.0 - $drop}]
 foreach net $buses {
     set bx [dict get $bus_x $net]
     rect m3 [expr {$bx - 0.6}] $bus_bottom [expr {$bx + 0.6}] $top_y
@@ -624,7 +744,7 @@ foreach row $rows {
     foreach kind $row {
         foreach side {P N} {
             if {$kind eq "-"} continue
-            set c [expr {2 * $u + ($side eq "N")}]
+            set c [expr {2 * $u + (($side eq "N") == ($u < 2))}]
             set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
             set cy [expr {$yb + $unit / 2 + 0.6}]
             switch -glob $kind {
@@ -674,7 +794,7 @@ set columns 8
 set array_top [expr {[llength $rows] * $pitch_y}]
 for {set c 0} {$c < $columns} {incr c} {
     set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
-    if {$c % 2 == 0} {
+    if {($c % 2 == 0) == ($c < 4)} {
         rect m6 [expr {$cx - 4}] [expr {$channel + 2}] [expr {$cx + 4}] [expr {$array_top + 7}]
     } else {
         rect m6 [expr {$cx - 4}] -4 [expr {$cx + 4}] [expr {$array_top - $pitch_y + $channel + $unit - 2}]
@@ -688,10 +808,56 @@ stack $px [expr {$array_top + 5}]
 rect m6 [expr {$nx - 2}] -4 $right 0
 stack $nx -2
 
+# Ring the array with dummy units, both plates on VSS
+# The ring's rows sit beyond the OUTP and OUTN buses. Metal5 and TopMetal1
+# strips join the units of each side, clear of both buses, and meet through
+# TopVia1 in the gaps between units. The switches sit the ring's height lower.
+set ring_bottom [expr {-6.0 - $unit / 2 - 0.6}]
+set ring_top [expr {$array_top + 10.0 + $unit / 2 + 0.6}]
+set ring_left [expr {$x0 - $pitch_x + $unit / 2 + 0.6}]
+set ring_right [expr {$x0 + $columns * $pitch_x + $unit / 2 + 0.6}]
+set dummies 0
+for {set c -1} {$c <= $columns} {incr c} {
+    set cx [expr {$x0 + $c * $pitch_x + $unit / 2 + 0.6}]
+    foreach cy [list $ring_bottom $ring_top] {
+        place $cell_bank $cx $cy
+        incr dummies
+    }
+    if {$c >= 0 && $c < $columns} continue
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        place $cell_bank $cx [expr {$r * $pitch_y + $channel + $unit / 2 + 0.6}]
+        incr dummies
+    }
+}
+foreach cy [list $ring_bottom $ring_top] {
+    foreach layer {m5 m6} {
+        rect $layer $ring_left [expr {$cy - 3.0}] $ring_right [expr {$cy + 3.0}]
+    }
+}
+foreach {a b} [list [expr {$ring_left - 12.0}] [expr {$ring_left - 5.0}] [expr {$ring_right + 5.0}] [expr {$ring_right + 12.0}]] {
+    foreach layer {m5 m6} {
+        rect $layer $a $ring_bottom $b $ring_top
+    }
+    set vx [expr {($a + $b) / 2}]
+    for {set r 0} {$r <= [llength $rows]} {incr r} {
+        set vy [expr {$r * $pitch_y + $channel - 5.0}]
+        if {$r == 0} {set vy [expr {($ring_bottom + $unit / 2 + $channel) / 2}]}
+        rect via5 [expr {$vx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
+    }
+}
+
+# Tie the ring to the VSS line below its lower row
+set vx [dict get $bus_x VSS]
+set vy [expr {$ring_bottom - $unit / 2 - 4.0}]
+rect m5 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$ring_bottom - 2.0}]
+rect via4 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$vy + 0.5}]
+rect via3 [expr {$vx - 0.5}] [expr {$vy - 0.5}] [expr {$vx + 0.5}] [expr {$vy + 0.5}]
+say "step 1: $dummies dummy units in the ring"
+
 # Place the bank switches below the array
 # One NMOS a bit and a side, 3 um a unit, its fingers scaled with the bit's units.
 set sx [expr {[dict get $bus_x OUTN] + 8}]
-set sy -12.0
+set sy [expr {-12.0 - $drop}]
 foreach bit {0 1 2 3} {
     set fingers [expr {1 << $bit}]
     foreach side {P N} {
@@ -738,6 +904,7 @@ pin m6 [expr {$right - 4}] [expr {$array_top + 3}] $right [expr {$array_top + 7}
 pin m6 [expr {$right - 4}] -4 $right 0 OUTN
 set vx [dict get $bus_x VSS]
 pin m3 [expr {$vx - 0.6}] $bus_bottom [expr {$vx + 0.6}] [expr {$bus_bottom + 2}] VSS
+guard $vx [expr {$bus_bottom + 0.5}] m3
 
 select top cell
 say "step 1: cap_array [box width] x [box height] um"
@@ -761,9 +928,10 @@ set gm_rows {
         {mos gm_cmfb XM5} {mos gm_cmfb XM6} {dummy gm_cell XM11}
     }
     VSS 26 {
-        {dummy gm_cell XM1} {mos gm_cell XM1} {mos gm_cell XM2} {dummy gm_cell XM1}
+        {dummy gm_cell XM1 2} {mos gm_cell XM1 2} {mos gm_cell XM2 2} {mos gm_cell XM2 2} {mos gm_cell XM1 2}
+        {dummy gm_cell XM1 2}
         {dummy gm_cmfb XM1} {mos gm_cmfb XM1} {mos gm_cmfb XM2} {mos gm_cmfb XM4} {mos gm_cmfb XM3} {dummy gm_cmfb XM1}
-        {res gm_cell XR1}
+        {res gm_cell XR1 interleaved}
     }
     VSS 26 {
         {mos gm_cell XM13} {mos gm_cell XM14}
@@ -788,7 +956,7 @@ if {$stop < 3} {
 # so that no jog crosses a line of another net.
 say "step 3: integrator"
 load integrator -silent
-set gm_y [expr {-56.0 - 16.0 - $gm_top}]
+set gm_y [expr {$bus_bottom - 16.0 - $gm_top}]
 place cap_array 0 0
 place gm_cell 0 $gm_y
 set array_bus {VSS 28.0 OUTP 31.0 OUTN 34.0}
@@ -796,8 +964,8 @@ set jog 0
 foreach net {VSS OUTP OUTN} {
     set ax [dict get $array_bus $net]
     set gx [dict get $gm_bus $net]
-    set jy [expr {-58.0 - 3.0 * $jog}]
-    rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] -55.0
+    set jy [expr {$bus_bottom - 2.0 - 3.0 * $jog}]
+    rect m3 [expr {$ax - 0.6}] $jy [expr {$ax + 0.6}] [expr {$bus_bottom + 1.0}]
     rect m3 [expr {min($gx - 0.3, $ax - 0.6)}] [expr {$jy - 0.3}] [expr {max($gx + 0.3, $ax + 0.6)}] [expr {$jy + 0.3}]
     rect m4 [expr {$gx - 0.3}] [expr {$gm_y + $gm_top - 1.0}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
     rect via3 [expr {$gx - 0.3}] [expr {$jy - 0.3}] [expr {$gx + 0.3}] [expr {$jy + 0.3}]
@@ -832,8 +1000,10 @@ set limiter_rows {
         {mos limiter XLK} {mos limiter XMPI} {mos limiter XMKI} {dummy limiter XTD1}
     }
     VSS 50 {
-        {dummy limiter XMD1} {mos limiter XMD1} {mos limiter XMD2} {dummy limiter XMD1}
-        {dummy limiter XMN1} {mos limiter XMN1} {mos limiter XMN2} {dummy limiter XMN1}
+        {dummy limiter XMD1 2} {mos limiter XMD1 2} {mos limiter XMD2 2} {mos limiter XMD2 2} {mos limiter XMD1 2}
+        {dummy limiter XMD1 2}
+        {dummy limiter XMN1 2} {mos limiter XMN1 2} {mos limiter XMN2 2} {mos limiter XMN2 2} {mos limiter XMN1 2}
+        {dummy limiter XMN1 2}
         {dummy limiter XD1A} {mos limiter XD1A} {mos limiter XD1B} {mos limiter XD2A} {mos limiter XD2B} {dummy limiter XD1A}
     }
     VSS 50 {
@@ -872,8 +1042,9 @@ set comparator_rows {
         {mos comparator xmirror1} {mos comparator xmirror2}
     }
     VSS 26 {
-        {dummy comparator xin1} {mos comparator xin1} {mos comparator xin2} {dummy comparator xin1}
-        {dummy core XDP} {mos core XDP} {mos core XDN} {dummy core XDP}
+        {dummy comparator xin1 2} {mos comparator xin1 2} {mos comparator xin2 2} {mos comparator xin2 2}
+        {mos comparator xin1 2} {dummy comparator xin1 2}
+        {dummy core XDP 2} {mos core XDP 2} {mos core XDN 2} {mos core XDN 2} {mos core XDP 2} {dummy core XDP 2}
         {mos comparator xbuffer1n} {mos comparator xbuffer2n}
     }
     VDD 26 {
@@ -886,10 +1057,26 @@ set comparator_names {INP X1P INN X1N OUT OSC}
 set comparator_ports {X1P X1N X2P X2N OSC NREF VDD VSS}
 lassign [block comparator $comparator_rows $comparator_ports $comparator_names] comparator_bus comparator_top comparator_width
 
-# Draw the slave's extra floor, cload a side
+# Draw the slave's extra floor, cload a side, and its wiring load
+# The master's nodes also run to the limiter and the comparator, so they carry
+# more wiring than the slave's. A metal1 plate a side over the substrate gives
+# the slave's nodes that difference as wiring, so that it needs no device in
+# the schematic and stays the same at every corner, as the master's wiring does.
 say "step 6: slave floor"
 set side [format %.2f [expr {sqrt($cload / 1.5e-15)}]]
-set floor_rows [list VSS 26 [list [list floor S1P $side $side] [list floor S1N $side $side]]]
+# Size the comb so that the extracted slave nodes carry the geometric mean of
+# the master nodes' wiring. The comb's own estimate is 189 fF for the 188 fF
+# that extraction adds, since its fingers shade each other's fringe.
+set balance 189.0
+set area_cap 0.035015
+set fringe_cap 0.039585
+set fingers 6
+set width [expr {12.0 * $fingers - 2.0}]
+set spine [expr {$width * (2.0 * $area_cap + 2.0 * $fringe_cap) + $fingers * 10.0 * $fringe_cap}]
+set plate [format %.2f [expr {($balance - $spine) / ($fingers * (10.0 * $area_cap + 2.0 * $fringe_cap))}]]
+set floor_rows [list VSS 26 [list [list floor S1P $side $side] [list floor S1N $side $side]] \
+    VSS 26 [list [list plate S1P $width $plate] [list plate S1N $width $plate]]]
+say "step 6: wiring comb $width x $plate um a side for $balance fF"
 set floor_ports {S1P S1N VSS}
 lassign [block slave_floor $floor_rows $floor_ports {}] floor_bus floor_top floor_width
 # Assemble the core
