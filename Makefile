@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check layout-picture crossings
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings
 
 all: rtl
 
@@ -31,12 +31,12 @@ $(RTL_BUILD)/cap_search.vvp: rtl/cap_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # Run the whole circuit at the typical corner
-sim: python rtl
+sim: python rtl layout-reduced
 	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --out build/sim
 
 # Run bench tuned at one corner with up to three largest steps a transient, outside CI
 CORNER ?= tt
-lock-retry: python rtl
+lock-retry: python rtl layout-reduced
 	LPF_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
 
 # Run each block's bench at the crossings of the ranges, outside CI
@@ -49,7 +49,7 @@ unit: python
 
 # Run the drawn core on 3 cores beside the whole IP on 5, since each alone leaves cores idle.
 # The core's output is printed when both have ended.
-signoff: python rtl layout
+signoff: python rtl layout layout-reduced
 	@mkdir -p build
 	@echo "signoff run signoff/core.toml, beside signoff/lpf.toml"
 	@$(SIGNOFF) run signoff/core.toml -j 3 > build/signoff-core.log 2>&1 & core=$$!; \
@@ -69,6 +69,11 @@ layout:
 	mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	layout/schematic.sh $(LAYOUT_BUILD)/core.sp
+
+# Extract the core with Magic through signoff, then join its fingers and resistor segments for the benches
+layout-reduced: layout python
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice $(LAYOUT_BUILD)/core_reduced.sp
 
 # Check the integrator and the core in KLayout, then extract the core and compare it in netgen
 layout-check: layout

@@ -7,7 +7,6 @@ master oscillator start-up, amplitude and frequency against the integrator's uni
 .include ../circuits/integrator.sp
 .include ../circuits/comparator.sp
 .include ../circuits/limiter.sp
-.include ../circuits/core.sp
 
 * supply ramp, the operating point before .ac takes the dc values
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -1,7 +1,6 @@
 Whole filter held at its locked code and tuning voltage, 100 kHz input
 
 .include $ROOT/circuits/integrator.sp
-.include $ROOT/circuits/core.sp
 .include $ROOT/circuits/biquad.sp
 .include $ROOT/circuits/slave.sp
 .include $ROOT/circuits/lpf_top.sp
@@ -46,7 +45,7 @@ xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 co
 
 * Start the amplitude loop's hold near the level at which the preset holds it while EN is low.
 * Without it the operating point failed in most mismatch samples.
-.nodeset v(xdut.xcore.xl.hold)=0.8
+.nodeset v(xdut.xcore.xl_hold)=0.8
 
 * Hold the truncation error to a seventh of ngspice's default, because at the default the held
 * transients of several mismatch samples stopped with a time step too small 1.3 us after EN

@@ -1,7 +1,6 @@
 Whole filter locking from enable
 
 .include $ROOT/circuits/integrator.sp
-.include $ROOT/circuits/core.sp
 .include $ROOT/circuits/biquad.sp
 .include $ROOT/circuits/slave.sp
 .include $ROOT/circuits/lpf_top.sp

@@ -1,7 +1,6 @@
 Whole filter held at its locked code and tuning voltage, small signal
 
 .include $ROOT/circuits/integrator.sp
-.include $ROOT/circuits/core.sp
 .include $ROOT/circuits/biquad.sp
 .include $ROOT/circuits/slave.sp
 .include $ROOT/circuits/lpf_top.sp
@@ -41,7 +40,7 @@ coutn outn 0 0.5p
 xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
 
 * Start the amplitude loop's hold near the level at which the preset holds it while EN is low
-.nodeset v(xdut.xcore.xl.hold)=0.8
+.nodeset v(xdut.xcore.xl_hold)=0.8
 
 .control
 

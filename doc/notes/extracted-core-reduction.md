@@ -1,0 +1,23 @@
+# Reduced netlist of the extracted core
+
+## Problem
+
+With the drawn core listed in `signoff/lpf.toml` and Magic's extraction in every whole-circuit bench, the held deck of bench `matching` (sample 1, tt) had run 12 CPU minutes without reaching its end, where the same deck on the schematic core took 2.1 CPU minutes (run build/lead/speed). Its operating point failed in samples 1, 2 and 3 (run build/lead/core_matching). The lock deck at tt had run 13.6 CPU minutes and was stopped by hand. At that speed bench `matching` alone would take over two hours of CI.
+
+## Cause
+
+Magic extracts each finger of a multi-finger device as a device of its own, and each straight segment of a bent rsil resistor as a resistor of its own. The core's extraction holds 679 MOS devices and 286 rsil segments, against 184 and 7 once joined. Every rsil carries the kit's thermal node, and every MOS is a PSP instance that ngspice evaluates at each Newton step.
+
+## Fix
+
+`layout/reduce.py` joins the extraction before the benches use it (`make layout-reduced`).
+
+- Devices with the same gate, bulk, length and pair of diffusion nets become one device with the summed width, areas and perimeters and one finger each. The kit's mismatch model scales with the summed area, as it does for fingers drawn apart.
+- rsil segments in series, through nodes that nothing else touches, become one rsil of the summed length. Each inner node's wiring capacitance moves to the nearer end of its chain.
+- Capacitances between the same two nets are summed. No capacitance is dropped except one across the two ends of a single chain.
+
+The reduced netlist keeps 15.447 pF of the 15.451 pF of wiring that Magic extracts. `signoff/lpf.toml` names it as the core's `extracted` netlist, so signoff matches it against the schematic before it is simulated.
+
+## Result
+
+The held deck of sample 1 took 2.7 CPU minutes on the reduced core against 2.1 on the schematic, and its operating point converged by dynamic gmin stepping with VTUNE at 0.6000 V (run build/lead/speed).
