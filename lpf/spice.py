@@ -133,6 +133,68 @@ def write_node_set(path, minutes=10):
     return node_set
 
 
+# Circuit files that stand in for the extracted core when the schematic's operating point is solved
+SCHEMATIC_CORE = ("integrator", "limiter", "comparator", "core")
+
+
+def extracted_nets(netlist):
+    """Lower-case names of the nets inside the extracted core."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ms)^\.subckt core\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError(f"{netlist} holds no subcircuit core")
+    nets = set()
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*+.":
+            continue
+        for word in words[1:]:
+            if "=" in word:
+                break
+            nets.add(word.lower())
+    return nets
+
+
+def schematic_start(path, netlist):
+    """Start the deck's operating point from the schematic core's solution at the same corner.
+
+    The extracted core's operating point fails dynamic gmin, true gmin and source stepping at some
+    corners, and so does a second try from a node set of its own transient op. The schematic's
+    operating point converges by gmin stepping, and Newton's method converges from it on the
+    extracted core. The node set is written into the deck, so that run_solved still tries its own
+    node set for every other node if the operating point fails again.
+    """
+    path = Path(path)
+    text = path.read_text()
+    include = f'.include "{netlist}"\n'
+    if include not in text:
+        raise SimulationError(f"{path.name} does not include {netlist}")
+
+    # Put the schematic core ahead of the netlist, since ngspice keeps the first definition of a subcircuit
+    schematic = path.with_name(f"{path.stem}_schematic.sp")
+    files = "".join(f".include {ROOT}/circuits/{name}.sp\n" for name in SCHEMATIC_CORE)
+    own = re.compile(r"(?im)^\.nodeset\s+v\([^)]*xcore\.[^)]*\).*\n")
+    schematic.write_text(own.sub("", text.replace(include, files + include)))
+    node_set = write_node_set(schematic)
+
+    # Name each node as the extraction does, x1/n becoming x1_n inside the core
+    nets = extracted_nets(netlist)
+    given = {node.lower() for node in re.findall(r"(?im)^\.nodeset\s+v\(([^)]+)\)", text)}
+    lines = []
+    for node, value in re.findall(r"(?m)^\.nodeset v\(([^)]+)\)=(\S+)$", node_set.read_text()):
+        outside, inside, rest = node.lower().partition("xcore.")
+        if inside:
+            net = rest.replace(".", "_")
+            if net not in nets:
+                continue
+            node = f"{outside}xcore.{net}"
+        if node.lower() not in given:
+            lines.append(f".nodeset v({node})={value}\n")
+    print(f"{path.name}: starting from {len(lines)} nodes of the schematic's operating point", file=sys.stderr, flush=True)
+    path.write_text(text.replace(include, include + "".join(lines)))
+    return path
+
+
 def run_solved(path, minutes=30):
     """Run a deck, and once more from a node set of its own solution if its operating point failed."""
     path = Path(path)

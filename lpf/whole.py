@@ -27,12 +27,18 @@ def fresh(folder, *names):
         (folder / name).unlink(missing_ok=True)
 
 
-def transient(template, name, folder, header, netlist, parameters, outputs, minutes=100, steps=STEPS[:ATTEMPTS]):
-    """Run a transient deck, again with another largest step when ngspice stops on a time step too small."""
+def transient(template, name, folder, header, netlist, parameters, outputs, minutes=100, steps=STEPS[:ATTEMPTS],
+              start=False):
+    """Run a transient deck, again with another largest step when ngspice stops on a time step too small.
+
+    With start set, the operating point starts from the schematic core's solution.
+    """
     for attempt, step in enumerate(steps):
         fresh(folder, *outputs)
         try:
             deck = spice.deck(template, name, folder, header, netlist, parameters | {"tmax": step})
+            if start:
+                deck = spice.schematic_start(deck, netlist)
             return spice.run_solved(deck, minutes=minutes), attempt + 1
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(steps) - 1:
@@ -88,7 +94,7 @@ def check_hold(start, vtune, name):
 def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
     """Run the held transient with a 100 kHz input; return the master's frequency and the THD."""
     figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop),
-                           ["master.txt", "output.txt"])
+                           ["master.txt", "output.txt"], start=True)
     check_hold(spice.need(figures, "vtune_start")[0], vtune, name)
     time, (master,) = measure.read_columns(folder / "master.txt", 1)
     frequency = measure.frequency(time, master, start=time[-1] - 10e-6)
@@ -103,7 +109,8 @@ def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
 def small_signal(header, netlist, folder, code, vtune):
     """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
     fresh(folder, "gain.txt", "noise.txt")
-    figures = spice.run_solved(spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0)))
+    deck = spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0))
+    figures = spice.run_solved(spice.schematic_start(deck, netlist))
     check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
     result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}

@@ -21,3 +21,7 @@ The reduced netlist keeps 15.447 pF of the 15.451 pF of wiring that Magic extrac
 ## Result
 
 The held deck of sample 1 took 2.7 CPU minutes on the reduced core against 2.1 on the schematic, and its operating point converged by dynamic gmin stepping with VTUNE at 0.6000 V (run build/lead/speed).
+
+Bench `core_match` on the reduced netlist gave +0.69 % at tt and -1.30 % at ff_hot (runs build/lead/cm_tt and build/lead/cm_ff_hot), against +0.72 % and -1.29 % on Magic's full extraction of the same layout (doc/notes/core-layout.md). Each corner took about two minutes. `signoff/core.toml` simulates the reduced netlist as well, so both configurations run one netlist of the core.
+
+The whole-circuit held and small-signal decks start their operating point from the schematic core's solution, as the core match decks do (`spice.schematic_start`).
