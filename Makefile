@@ -47,14 +47,14 @@ crossings: python
 unit: python
 	$(PYTHON) -m pytest -q tests
 
-# Run the drawn core on 3 cores beside the whole IP on 5, since each alone leaves cores idle.
-# The core's output is printed when both have ended.
+# Run the drawn core on 2 cores beside the whole IP on 7. The core ends first, and its cores then
+# stay idle, so the two share one core while both run. The core's output is printed when both have ended.
 signoff: python rtl layout layout-reduced
 	@mkdir -p build
 	@echo "signoff run signoff/core.toml, beside signoff/lpf.toml"
-	@$(SIGNOFF) run signoff/core.toml -j 3 > build/signoff-core.log 2>&1 & core=$$!; \
+	@$(SIGNOFF) run signoff/core.toml -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
 	echo "signoff run signoff/lpf.toml"; \
-	$(SIGNOFF) run signoff/lpf.toml -j 5; lpf=$$?; \
+	$(SIGNOFF) run signoff/lpf.toml -j 7; lpf=$$?; \
 	wait $$core; status=$$?; \
 	echo "signoff run signoff/core.toml"; \
 	cat build/signoff-core.log; \
@@ -70,10 +70,11 @@ layout:
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	layout/schematic.sh $(LAYOUT_BUILD)/core.sp
 
-# Extract the core with Magic through signoff, then join its fingers and resistor segments for the benches
+# Extract the core with Magic through signoff, then join its fingers, resistor segments and capacitances
+# for the benches. The empty core_netlist makes signoff extract with Magic, not read the reduced netlist.
 layout-reduced: layout python
-	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) layout/reduce.py build/extracted/core.spice $(LAYOUT_BUILD)/core_reduced.sp
+	$(SIGNOFF) extract signoff/core.toml core -D core_netlist= --to $(LAYOUT_BUILD)/magic
+	$(PYTHON) layout/reduce.py $(LAYOUT_BUILD)/magic/core.spice $(LAYOUT_BUILD)/core_reduced.sp
 
 # Check the integrator and the core in KLayout, then extract the core and compare it in netgen
 layout-check: layout

@@ -9,6 +9,7 @@ MOS = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos)\s+(.*)$")
 RESISTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) rsil\s+(.*)$")
 CAPACITOR = re.compile(r"^C\S+ (\S+) (\S+) (\S+)\s*$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SMALL = 0.3e-15
 
 
 def number(text):
@@ -118,6 +119,39 @@ def merge_capacitors(capacitors, moved):
     return total
 
 
+def eliminate_floating(capacitors, floating):
+    """Remove each net that only capacitances touch, joining its neighbours by the star to mesh rule.
+
+    Magic leaves the body of each rsil segment as a net of its own with capacitance only. A node of
+    capacitors alone is removed exactly by giving each pair of its neighbours Ci Cj / sum(C).
+    """
+    total = collections.OrderedDict(capacitors)
+    for net in floating:
+        neighbours = {}
+        for key in [key for key in total if net in key]:
+            other = key[0] if key[1] == net else key[1]
+            neighbours[other] = neighbours.get(other, 0.0) + total.pop(key)
+        whole = sum(neighbours.values())
+        names = sorted(neighbours)
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                key = (first, second)
+                total[key] = total.get(key, 0.0) + neighbours[first] * neighbours[second] / whole
+    return total
+
+
+def ground_small(capacitors, ground):
+    """Move each coupling capacitance under SMALL to ground at both of its nets, which keeps every net's total."""
+    total = collections.OrderedDict()
+    for (first, second), value in capacitors.items():
+        pairs = [(first, second)]
+        if value < SMALL and ground not in (first, second):
+            pairs = [tuple(sorted((first, ground))), tuple(sorted((second, ground)))]
+        for key in pairs:
+            total[key] = total.get(key, 0.0) + value
+    return total
+
+
 def write(path, header, transistors, chains, capacitors, rest, source):
     """Write the reduced subcircuit."""
     lines = [f"* core, reduced from {source} by layout/reduce.py", header]
@@ -148,13 +182,15 @@ def main(source, target):
     merged = merge_fingers(transistors)
     chains, moved = merge_series(resistors, touched)
     joined = merge_capacitors(capacitors, moved)
-    floating = [line for line in rest if not (line.startswith("Rfloat") and line.split()[1] in moved)]
-    write(target, header, merged, chains, joined, floating, Path(source).name)
+    floating = [line.split()[1] for line in rest if line.startswith("Rfloat")]
+    joined = ground_small(eliminate_floating(joined, floating), "VSS")
+    rest = [line for line in rest if not line.startswith("Rfloat")]
+    write(target, header, merged, chains, joined, rest, Path(source).name)
 
     before = sum(value for _, _, value in capacitors)
     after = sum(joined.values())
     print(f"reduce: {len(transistors)} devices to {len(merged)}, {len(resistors)} rsil segments to {len(chains)}, "
-          f"{len(capacitors)} capacitors to {len(joined)}")
+          f"{len(capacitors)} capacitors to {len(joined)}, {len(floating)} nets of capacitance only removed")
     print(f"reduce: wiring {before * 1e12:.3f} pF, kept {after * 1e12:.3f} pF")
 
 

@@ -83,3 +83,25 @@ def test_capacitances_between_the_same_nets_add_in_either_order():
 def test_a_capacitance_across_one_chain_is_dropped():
     total = reduce.merge_capacitors([("n1", "n2", 1e-15)], moved={"n1": "a", "n2": "a"})
     assert total == {}
+
+
+# Nets of capacitance only
+
+def test_a_floating_net_becomes_its_series_capacitances():
+    total = reduce.eliminate_floating({("a", "f"): 2e-15, ("f", "VSS"): 2e-15}, ["f"])
+    assert total == {("VSS", "a"): pytest.approx(1e-15)}
+
+
+def test_a_floating_net_joins_each_pair_of_its_neighbours():
+    total = reduce.eliminate_floating({("a", "f"): 1e-15, ("b", "f"): 1e-15, ("VSS", "f"): 2e-15}, ["f"])
+    assert total[("a", "b")] == pytest.approx(0.25e-15)
+    assert total[("VSS", "a")] == pytest.approx(0.5e-15)
+    assert total[("VSS", "b")] == pytest.approx(0.5e-15)
+
+
+def test_small_coupling_moves_to_ground_at_both_nets():
+    total = reduce.ground_small({("a", "b"): 0.1e-15, ("a", "c"): 1e-15, ("VSS", "a"): 1e-15}, "VSS")
+    assert total[("VSS", "a")] == pytest.approx(1.1e-15)
+    assert total[("VSS", "b")] == pytest.approx(0.1e-15)
+    assert total[("a", "c")] == pytest.approx(1e-15)
+    assert ("a", "b") not in total

@@ -15,13 +15,15 @@ Magic extracts each finger of a multi-finger device as a device of its own, and 
 - Devices with the same gate, bulk, length and pair of diffusion nets become one device with the summed width, areas and perimeters and one finger each. The kit's mismatch model scales with the summed area, as it does for fingers drawn apart.
 - rsil segments in series, through nodes that nothing else touches, become one rsil of the summed length. Each inner node's wiring capacitance moves to the nearer end of its chain.
 - Capacitances between the same two nets are summed. No capacitance is dropped except one across the two ends of a single chain.
+- Magic leaves the body of each rsil segment as a net that only capacitances touch, 286 of them. Each is removed exactly by the star to mesh rule, which joins each pair of its neighbours by Ci Cj / sum(C). The kit's rsil model carries the body's own capacitance to the substrate.
+- Coupling capacitances under 0.3 fF move to VSS at both of their nets, which keeps each net's total.
 
-The reduced netlist keeps 15.447 pF of the 15.451 pF of wiring that Magic extracts. `signoff/lpf.toml` names it as the core's `extracted` netlist, so signoff matches it against the schematic before it is simulated.
+Of the 16.52 pF of wiring that Magic extracts from the drawn core, 13.24 pF remains in 952 capacitances. The difference is the series connection through the resistor bodies. `signoff/lpf.toml` names it as the core's `extracted` netlist, so signoff matches it against the schematic before it is simulated.
 
 ## Result
 
-The held deck of sample 1 took 2.7 CPU minutes on the reduced core against 2.1 on the schematic, and its operating point converged by dynamic gmin stepping with VTUNE at 0.6000 V (run build/lead/speed).
+The held deck of sample 1 took 2.7 CPU minutes on the reduced core against 2.1 on the schematic, and its operating point converged by dynamic gmin stepping with VTUNE at 0.6000 V (run build/lead/speed). With the resistor bodies kept as nets, the same deck on the later layout failed its operating point. With them removed and the small couplings grounded it took 2.2 CPU minutes against 1.9 on the schematic in the same run, and its operating point converged.
 
-Bench `core_match` on the reduced netlist gave +0.69 % at tt and -1.30 % at ff_hot (runs build/lead/cm_tt and build/lead/cm_ff_hot), against +0.72 % and -1.29 % on Magic's full extraction of the same layout (doc/notes/core-layout.md). Each corner took about two minutes. `signoff/core.toml` simulates the reduced netlist as well, so both configurations run one netlist of the core.
+Bench `core_match` on the first reduced netlist, with the resistor bodies still kept, gave +0.69 % at tt and -1.30 % at ff_hot (runs build/lead/cm_tt and build/lead/cm_ff_hot), against +0.72 % and -1.29 % on Magic's full extraction of the same layout (doc/notes/core-layout.md). Each corner took about two minutes. `signoff/core.toml` simulates the reduced netlist as well, so both configurations run one netlist of the core.
 
 The whole-circuit held and small-signal decks start their operating point from the schematic core's solution, as the core match decks do (`spice.schematic_start`).
