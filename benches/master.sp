@@ -44,14 +44,8 @@ XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .control
 set num_threads=1
-save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm osc en xcore.xl.kick s1p s1n inp inn
-save ibias xcore.xl.hold xcore.xl.holdc @n.xbias.xm13.nsg13_lv_nmos[ids]
-save @n.xcore.xl.xpr.nsg13_lv_pmos[ids] @n.xcore.xl.xpp.nsg13_lv_pmos[ids] @n.xcore.xl.xpn.nsg13_lv_pmos[ids]
-save @n.xcore.xl.xmcl.nsg13_lv_pmos[ids] @n.xcore.xl.xmclp.nsg13_lv_pmos[ids] @n.xcore.xl.xmcln.nsg13_lv_pmos[ids]
-save @n.xcore.xl.xle1.nsg13_lv_pmos[ids] @n.xcore.xl.xlf1.nsg13_lv_pmos[ids] @n.xcore.xl.xle2.nsg13_lv_pmos[ids] @n.xcore.xl.xlf2.nsg13_lv_pmos[ids]
-save @n.xcore.xl.xpu.nsg13_lv_pmos[ids] @n.xcore.xl.xmp.nsg13_lv_pmos[ids]
-save @n.xcore.xl.xmrp.nsg13_lv_pmos[ids] @n.xcore.xl.xmrn.nsg13_lv_pmos[ids] @n.xcore.xl.xmd1.nsg13_lv_nmos[ids] @n.xcore.xl.xmd2.nsg13_lv_nmos[ids]
-save @n.xcore.xl.xmn1.nsg13_lv_nmos[ids] @n.xcore.xl.xmn2.nsg13_lv_nmos[ids] @n.xcore.xl.xmsp.nsg13_lv_nmos[ids] @n.xcore.xl.xmsn.nsg13_lv_nmos[ids]
+save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm osc en xcore.xl_kick s1p s1n inp inn
+save ibias xcore.xl_hold xcore.xl_holdc @n.xbias.xm13.nsg13_lv_nmos[ids]
 
 * prove the operating point at the dc supply, the one that .ac takes below
 op
@@ -94,21 +88,12 @@ let envelope_15us_mvpp = (env3_max - env3_min) * 1e3
 print envelope_5us_mvpp envelope_10us_mvpp envelope_15us_mvpp
 
 * hold voltage of the amplitude loop at the end
-meas tran hold_v avg v(xcore.xl.hold) from=25u to=30u
-meas tran hold_preset_v find v(xcore.xl.hold) at=1.5u
+meas tran hold_v avg v(xcore.xl_hold) from=25u to=30u
+meas tran hold_preset_v find v(xcore.xl_hold) at=1.5u
 
 * settled amplitude over the last 5 us
 let final_mvpp = (late_max - late_min) * 1e3
 print final_mvpp
-
-* limiter supply current over the last 5 us, through every PMOS source from VDD
-let limiter_damping = abs(@n.xcore.xl.xpr.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpn.nsg13_lv_pmos[ids])
-let limiter_control = abs(@n.xcore.xl.xmcl.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmclp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmcln.nsg13_lv_pmos[ids])
-let limiter_detector = abs(@n.xcore.xl.xle1.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xlf1.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xle2.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xlf2.nsg13_lv_pmos[ids])
-let limiter_supply = limiter_damping + limiter_control + limiter_detector + abs(@n.xcore.xl.xpu.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmp.nsg13_lv_pmos[ids])
-meas tran limiter_a avg limiter_supply from=25u to=30u
-let limiter_ua = limiter_a * 1e6
-print limiter_ua
 
 * common-mode offset of both master nodes from VCM over the last 5 us
 let cm1 = (v(xcore.x1p) + v(xcore.x1n)) / 2 - v(vcm)
@@ -120,18 +105,6 @@ let cm2_mv = cm2_v * 1e3
 print cm1_mv cm2_mv
 let cm_offset_mv = (abs(cm1_mv) + abs(cm2_mv) + abs(abs(cm1_mv) - abs(cm2_mv))) / 2
 print cm_offset_mv
-
-* limiter's net current into node 1, returns less sinks, which moves node 1's common mode
-let damping_in = abs(@n.xcore.xl.xpp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xpn.nsg13_lv_pmos[ids]) - abs(@n.xcore.xl.xmd1.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmd2.nsg13_lv_nmos[ids])
-let control_in = abs(@n.xcore.xl.xmrp.nsg13_lv_pmos[ids]) + abs(@n.xcore.xl.xmrn.nsg13_lv_pmos[ids]) - abs(@n.xcore.xl.xmn1.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmn2.nsg13_lv_nmos[ids])
-let kick_in = - abs(@n.xcore.xl.xmsp.nsg13_lv_nmos[ids]) - abs(@n.xcore.xl.xmsn.nsg13_lv_nmos[ids])
-meas tran damping_in_a avg damping_in from=25u to=30u
-meas tran control_in_a avg control_in from=25u to=30u
-meas tran kick_in_a avg kick_in from=25u to=30u
-let limiter_damping_na = damping_in_a * 1e9
-let limiter_control_na = control_in_a * 1e9
-let limiter_kick_na = kick_in_a * 1e9
-print limiter_damping_na limiter_control_na limiter_kick_na
 
 * common mode of the slave integrator's output, a single cell on its node like master node 2
 let cms = (v(s1p) + v(s1n)) / 2 - v(vcm)
@@ -161,8 +134,8 @@ let frequency_hz = 5 / (t_last - t_first)
 print frequency_hz
 
 * kick timing
-meas tran kick_on_s when v(xcore.xl.kick)=0.6 rise=1
-meas tran kick_off_s when v(xcore.xl.kick)=0.6 fall=1
+meas tran kick_on_s when v(xcore.xl_kick)=0.6 rise=1
+meas tran kick_off_s when v(xcore.xl_kick)=0.6 fall=1
 
 * slave integrator unity-gain frequency at the same bias and code
 ac dec 50 100k 10meg

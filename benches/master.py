@@ -1,4 +1,4 @@
-"""Master start, amplitude and common mode at one mismatch sample"""
+"""Master start, amplitude, common mode and error, at a corner or a mismatch sample"""
 
 import os
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 from lpf import measure, spice, whole
 
 DECK = spice.ROOT / "benches/master.sp"
-FIGURES = ("vcm_op_v", "ibias_op_ua", "amplitude_mvpp", "amplitude_drift_pct", "startup_us",
+FIGURES = ("vcm_op_v", "ibias_op_ua", "amplitude_mvpp", "amplitude_drift_pct", "startup_us", "frequency_hz", "ugf_hz",
            "envelope_5us_mvpp", "envelope_10us_mvpp", "envelope_15us_mvpp",
            "cm1_mv", "cm2_mv", "cms_mv", "cm_offset_mv", "hold_v", "error_pct")
 
@@ -32,17 +32,18 @@ def main():
     header, netlist, folder = spice.environment()
     cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
     seed = os.environ.get("SIGNOFF_SEED", "none")
-    print(f"master_matching: seed {seed}, corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", file=sys.stderr, flush=True)
+    print(f"master: seed {seed}, corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", file=sys.stderr, flush=True)
 
-    # Run the master deck, whose log is checked for a failed operating point
+    # Run the master deck from the schematic core's operating point, its log checked for a failed one
     start = time.monotonic()
     try:
-        figures = spice.run_solved(spice.deck(template(folder, cells), "master", folder, header, netlist), minutes=10)
+        deck = spice.deck(template(folder, cells), "master", folder, header, netlist)
+        figures = spice.run_solved(spice.schematic_start(deck, netlist), minutes=10)
         values = dict(zip(FIGURES, spice.need(figures, *FIGURES)))
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"master_matching: deck done in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+    print(f"master: deck done in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
 
     # Report the rows' figures and the nodes that prove the operating point
     whole.report(values)

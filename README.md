@@ -96,7 +96,7 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | `layout/` | The Magic script that draws the core, its DRC, extraction and LVS scripts, and the script of its picture |
 | `crossings/` | The configuration of the crossings and the script that runs them |
 | `rtl/` | `cap_search.sv` |
-| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master_matching.py` and `core_match.py` that run several decks or samples |
+| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master.py` and `core_match.py` that run several decks or samples |
 | `lpf/` | Python measurement code used by the command benches |
 | `signoff/` | The configuration, the specification's locked limits, and the pending list |
 | `tests/` | Unit tests of the measurement code, and planted faults under `tests/faults/` |
