@@ -11,10 +11,6 @@ CAPACITOR = re.compile(r"^C\S+ (\S+) (\S+) (\S+)\s*$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SMALL = 0.3e-15
 
-# Length of rsil that stands for the two contact heads at each joint of a chain, rzspec over rshspec
-# of the kit's rsil model (4.5e-6 ohm m and 7 ohm), so that the joined resistor keeps their resistance
-HEADS = 2 * 4.5e-6 / 7
-
 
 def number(text):
     """A SPICE number with its scale suffix."""
@@ -70,10 +66,7 @@ def merge_fingers(transistors):
 
 
 def merge_series(resistors, kept):
-    """Join rsil segments in series through nodes that nothing else touches, and map each such node to an end.
-
-    The joined resistor gets the length of the contact heads at each joint, which the segments had.
-    """
+    """Join rsil segments in series through nodes that nothing else touches, and map each such node to an end."""
     touching = collections.defaultdict(list)
     for index, (first, second, _, _) in enumerate(resistors):
         touching[first].append(index)
@@ -109,7 +102,7 @@ def merge_series(resistors, kept):
             raise ValueError(f"segments between {end} and {node} differ in width or bulk")
         for place, inner_node in enumerate(nodes):
             moved[inner_node] = end if place < len(nodes) / 2 else node
-        length = sum(item[3]["l"] for item in chain) + (len(chain) - 1) * HEADS
+        length = sum(item[3]["l"] for item in chain)
         chains.append((end, node, chain[0][2], {"w": chain[0][3]["w"], "l": length}))
     return chains, moved
 

@@ -57,7 +57,7 @@ def test_series_segments_join_and_inner_nodes_move_to_the_nearer_end():
     assert len(chains) == 1
     first, second, _, values = chains[0]
     assert {first, second} == {"n1", "end"}
-    assert values["l"] == pytest.approx(250e-6 + 2 * reduce.HEADS)
+    assert values["l"] == pytest.approx(250e-6)
     assert moved == {"n2": first, "n3": second}
 
 

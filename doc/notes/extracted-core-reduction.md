@@ -13,7 +13,7 @@ Magic extracts each finger of a multi-finger device as a device of its own, and 
 `layout/reduce.py` joins the extraction before the benches use it (`make layout-reduced`).
 
 - Devices with the same gate, bulk, length and pair of diffusion nets become one device with the summed width, areas and perimeters and one finger each. The kit's mismatch model scales with the summed area, as it does for fingers drawn apart.
-- rsil segments in series, through nodes that nothing else touches, become one rsil of the summed length. The joined resistor is longer by 1.29 um for each joint, which keeps the resistance of the two contact heads that each joint had (rzspec over rshspec of the kit's model, twice). For the degeneration resistor in 8 segments this is 1.3 % of its resistance. Each inner node's wiring capacitance moves to the nearer end of its chain.
+- rsil segments in series, through nodes that nothing else touches, become one rsil of the summed length. The joined resistor loses the two contact heads that each joint had, about 1.29 um of rsil a joint by rzspec over rshspec of the kit's model, which is 1.3 % of the degeneration resistor in 8 segments and 0.6 % of the limiter's resistors. Master and slave lose the same share. Each inner node's wiring capacitance moves to the nearer end of its chain.
 - Capacitances between the same two nets are summed. No capacitance is dropped except one across the two ends of a single chain.
 - Magic leaves the body of each rsil segment as a net that only capacitances touch, 286 of them. Each is removed exactly by the star to mesh rule, which joins each pair of its neighbours by Ci Cj / sum(C). The kit's rsil model carries the body's own capacitance to the substrate.
 - Coupling capacitances under 0.3 fF move to VSS at both of their nets, which keeps each net's total.
