@@ -63,6 +63,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make sim` | Builds the search logic and runs the whole circuit at the typical corner (bench `tuned`), printing its figures |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | Draws the core in Magic into `build/layout` and gathers its schematic for LVS |
+| `make layout-reduced` | Extracts the drawn core with Magic through `signoff extract` and joins its fingers, resistor segments and capacitances into `build/layout/core_reduced.sp`, the netlist that every bench simulates |
 | `make layout-check` | Runs the kit's KLayout DRC on the integrator and the core, extracts the core and compares it in netgen |
 | `make layout-picture` | Draws `doc/core_layout.png` from the core's GDS |
 | `make crossings` | Runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` |

@@ -46,3 +46,9 @@ In a whole run with both changes (run build/lead/whole), the lock stopped at tt 
 Bench `pfd_cp` at the crossing ss, 1.32 V, -40 C, wcs passives (run build/lead/pfdtrial, schematic, cut to 13.2 us) stops with the trapezoidal rule at 12.9037 us, where the slow master's falling edge crosses half the supply, naming NREF. It stopped at the same instant with 2 pF in place of 200 fF on NREF, with `itl4=50`, and at 6.88 us with `chgtol=1e-12`. With `abstol=1e-10` it passed, and with gear integration it passed too.
 
 The lock deck at ss_cold with `abstol=1e-10` (run build/lead/abstol_ss_cold, schematic) stopped at 1.83 us, naming IREF, where it had stopped at 82.25 us without it. The option was taken out again. The current tolerance moves the stop in the lock deck as every change before it did.
+
+## Stops with the drawn core
+
+With the reduced extraction of the drawn core in the lock deck (bench `tuned`, runs build/lead/tuned_tt, tuned_ss_cold and tuned_ff_cold), ngspice stopped at tt at 71.75 us after 1099 s of analysis, at ss_cold at 50.75 us and at ff_cold at 59.25 us. Each stop came 0.085 ns after the start of a rising CLK edge and named no node ("cause unrecorded"), where the earlier stops named IREF or the clock node 1 ns into an edge. ngspice reports no node when the step was cut for a reason other than Newton's method failing at a node, for example a device's own convergence test or a breakpoint that an XSPICE model requested. At 1099 s for 71.75 us the lock deck runs at about 25 CPU minutes for its 105 us, above the 20 minutes a corner that CI allows.
+
+A clock with no breakpoints, half the supply times one plus tanh(54.7 sin(2 pi 4 MHz t)), which has the crossings and about the 10 to 90 % time of the 2 ns pulse, stopped the tt lock at 51.75 us naming IREF (run build/lead/clocktrial, by hand from the deck of build/lead/tuned_tt). The pulse's breakpoints are therefore not the cause either, and the deck keeps its pulse clock.
