@@ -18,8 +18,8 @@ XC4 OUTN VSS cap_cmim w={sqrt((cfloor-cload)/1.5e-15)*1u} l={sqrt((cfloor-cload)
 XB OUTP OUTN B0 B1 B2 B3 VDD VSS cap_bank
 
 * wire loads
-XW1 OUTP VSS cparasitic c=30f
-XW2 OUTN VSS cparasitic c=30f
+XW1 OUTP VSS cparasitic c=1.22p ; the drawn slave integrator's wiring and matching comb as a load to VSS, from its extracted unity-gain frequency
+XW2 OUTN VSS cparasitic c=1.22p
 XW3 CMC VSS cparasitic c=10f
 
 .ends integrator

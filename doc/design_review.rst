@@ -116,8 +116,8 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 15
      - Operating points failed silently in at least 7 of 16 mismatch samples, and ngspice went on from a transient op. The held deck then started with VTUNE 0.18 V from its hold, and two small-signal decks measured a wrong bias.
      - Blocks both mismatch rows
-     - Each command bench reads its deck's log and fails on a failed operating point. A deck whose operating point failed is solved again alone, and its transient op solution becomes a node set for one more run, which must converge without stepping failures. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The small-signal deck holds EN low, so the master rests in its preset. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance.
-     - ``matching`` and ``master_matching`` at tt, 16 samples, and ``tuned`` at every corner. Samples that still fail stay listed in ``signoff/pending``.
+     - Each command bench reads its deck's log and fails on a failed operating point. A deck whose operating point failed is solved again alone, and its transient op solution becomes a node set for one more run, which must converge without stepping failures. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The small-signal deck holds EN low, so the master rests in its preset. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance. With the drawn core, each held, small-signal, master and core match deck starts from a node set of the schematic core's operating point at the same corner (``spice.schematic_start``).
+     - ``matching`` and ``master_matching`` at tt, 16 samples, and ``tuned`` and ``master`` at every corner. Samples that still fail stay listed in ``signoff/pending``.
    * - 16
      - The NMOS cascodes left saturation at the hot corners, so Gm/Go was 71 at ff_hot and 81 at ss_hot against 200. The CMFB loop gain was 6 to 12 dB.
      - Blocks the DC gain and Q at hot
@@ -143,3 +143,34 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
      - Blocks the CI time limit
      - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source, and the deck stops at 105 us with one attempt in CI.
      - CI wall time, printed by the run
+
+Drawn core in the whole circuit
+-------------------------------
+
+Held when the drawn core first ran in the whole-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - On Magic's extraction of the core, with 679 devices and 286 rsil segments, the held deck ran about five times slower than on the schematic and its operating point failed in every sample tried.
+     - Blocks the CI time limit and every whole-circuit row
+     - ``layout/reduce.py`` joins the fingers, the resistor segments and the capacitances of the extraction, and removes the resistor body nets exactly. Both configurations simulate the reduced netlist, which signoff matches against the schematic.
+     - ``core_match`` gave the same error on the reduced and the full extraction within 0.03 %, and the unit tests in ``tests/test_reduce.py``
+   * - 22
+     - With the master drawn and most of the slave not, the slave was 8 % fast at ss_hot, 1082.5 kHz, because the master carried about 700 fF a side of wiring against a 30 fF estimate on the undrawn integrators.
+     - Blocks the cutoff row
+     - Each undrawn integrator carries the drawn slave integrator's extracted wiring as 1.22 pF a side to VSS, set from the extracted unity-gain frequency.
+     - ``tuned`` cutoff at every corner
+   * - 23
+     - The first drawn core had no matched pairs, no interleaved degeneration, no common-centroid capacitor array and no guard rings, and the master's nodes carried about 200 fF a side more wiring than the slave's.
+     - Blocks master_slave_match at the extracted corners
+     - Input pairs in ABBA halves between dummies, degeneration segments interleaved, the array on a common centroid with a ring of dummy units, a substrate ring around each block, and a Metal1 comb on the slave's nodes sized to the master's wiring.
+     - ``core_match`` at every corner on the extracted core, row ``master_slave_match``
+
