@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check layout-picture crossings
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-check layout-picture crossings temperature-step
 
 all: rtl
 
@@ -42,6 +42,12 @@ lock-retry: python rtl
 # Run each block's bench at the crossings of the ranges, outside CI
 crossings: python
 	$(PYTHON) crossings/report.py
+
+# Search the code at one end of the temperature range and trim the master at the other, outside CI.
+# LOCK=0 takes each code from the search deck alone and skips the lock deck.
+LOCK ?= 1
+temperature-step: python rtl
+	$(PYTHON) crossings/temperature_step.py $(if $(filter 0,$(LOCK)),--no-lock)
 
 # Run the unit tests of the measurements and the model
 unit: python

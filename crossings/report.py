@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from temperature_step import kept_section
+
 CONFIG = "crossings/crossings.toml"
 BENCHES = ["gm_cell", "tuning", "integrator", "comparator", "pfd_cp", "master", "untuned"]
 CORNERS = {
@@ -36,7 +38,10 @@ def main():
             printed = [line for line in run(bench, corner) if line.strip()]
             lines += [f"{bench}:"] + [f"  {line}" for line in printed]
         lines += ["```", ""]
-    OUTPUT.write_text("\n".join(lines))
+
+    # Keep the temperature step's section, which crossings/temperature_step.py writes
+    kept = kept_section(OUTPUT.read_text()) if OUTPUT.exists() else ""
+    OUTPUT.write_text("\n".join(lines) + ("\n" + kept if kept else ""))
     print(f"crossings: wrote {OUTPUT}", flush=True)
     return 0
 

@@ -1,0 +1,108 @@
+"""Trim steps and page sections of the temperature step"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+CROSSINGS = Path(__file__).resolve().parent.parent / "crossings"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"crossings_{name}", CROSSINGS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return load("temperature_bench")
+
+
+@pytest.fixture(scope="module")
+def step():
+    return load("temperature_step")
+
+
+def test_code_is_read_from_the_line_levels(bench):
+    figures = {"code0": 1.2, "code1": 0.0, "code2": 1.19, "code3": 0.01}
+    assert bench.code_from(figures, 1.2) == 5
+
+
+def test_first_step_follows_the_nominal_kvco(bench):
+    vtune = bench.next_vtune([(0.6, 0.913e6)], [], 1e6, 0.87e6, 0.1, 1.1)
+    assert vtune == pytest.approx(0.7)
+
+
+def test_secant_finds_a_linear_master(bench):
+    law = lambda vtune: 0.6e6 + 0.5e6 * vtune
+    points = [(0.6, law(0.6)), (0.7, law(0.7))]
+    assert bench.next_vtune(points, [], 1e6, 0.87e6, 0.1, 1.1) == pytest.approx(0.8)
+
+
+def test_step_is_held_at_the_probe_bound(bench):
+    points = [(0.6, 0.5e6), (0.8, 0.55e6)]
+    assert bench.next_vtune(points, [], 1e6, 0.87e6, 0.1, 1.1) == pytest.approx(1.1)
+
+
+def test_step_past_a_bound_already_tried_stalls(bench):
+    points = [(0.8, 0.55e6), (1.1, 0.6e6)]
+    assert bench.next_vtune(points, [], 1e6, 0.87e6, 0.1, 1.1) is None
+
+
+def test_step_past_a_dead_master_goes_halfway(bench):
+    points = [(0.6, 0.71e6)]
+    assert bench.next_vtune(points, [0.93], 1e6, 0.87e6, 0.1, 1.1) == pytest.approx(0.765)
+
+
+def test_step_below_a_dead_master_goes_halfway(bench):
+    points = [(0.6, 1.5e6)]
+    assert bench.next_vtune(points, [0.2], 1e6, 0.87e6, 0.1, 1.1) == pytest.approx(0.4)
+
+
+def test_flat_master_stalls(bench):
+    assert bench.next_vtune([(0.6, 0.7e6), (0.8, 0.7e6)], [], 1e6, 0.87e6, 0.1, 1.1) is None
+
+
+def test_range_margin_is_negative_outside(bench):
+    assert bench.range_margin(0.6, 0.25, 0.95) == pytest.approx(0.35)
+    assert bench.range_margin(1.0, 0.25, 0.95) == pytest.approx(-0.05)
+    assert bench.range_margin(0.2, 0.25, 0.95) == pytest.approx(-0.05)
+
+
+def test_figures_keep_nan_and_skip_words(step):
+    figures = step.figures_of(["code = 11", "vtune_needed = nan", "trim: code 11, vtune 0.6 V", "x = word"])
+    assert figures["code"] == 11
+    assert math.isnan(figures["vtune_needed"])
+    assert "x" not in figures and "trim" not in figures
+
+
+def test_section_is_appended_then_replaced(step):
+    page = "# Crossings\n\n## ss_cold_high\n\ntext\n"
+    first = step.replace_section(page, "## Temperature", "## Temperature\n\nfirst\n")
+    assert first.endswith("## Temperature\n\nfirst\n")
+    assert first.startswith(page)
+    second = step.replace_section(first, "## Temperature", "## Temperature\n\nsecond\n")
+    assert "first" not in second and second.endswith("second\n")
+    assert second.count("## Temperature") == 1
+
+
+def test_section_before_another_keeps_the_rest(step):
+    page = "# Crossings\n\n## Temperature\n\nold\n\n## ff_hot_low\n\nkept\n"
+    page = step.replace_section(page, "## Temperature", "## Temperature\n\nnew\n")
+    assert page == "# Crossings\n\n## Temperature\n\nnew\n\n## ff_hot_low\n\nkept\n"
+
+
+def test_kept_section_is_carried_over(step):
+    page = "# Crossings\n\n## a\n\nx\n\n## Temperature\n\ny\n"
+    assert step.kept_section(page, "## Temperature") == "## Temperature\n\ny\n"
+    assert step.kept_section("# Crossings\n", "## Temperature") == ""
+
+
+def test_vtune_is_placed_against_the_range(step):
+    base = {"range_low": 0.25, "range_high": 0.95}
+    assert step.against_range(base | {"vtune_needed": 0.6, "range_margin_mv": 350}).startswith("inside, 350 mV")
+    assert step.against_range(base | {"vtune_needed": 1.1, "range_margin_mv": -150}) == "outside, 150 mV above the range"
+    assert step.against_range(base | {"vtune_needed": math.nan, "range_margin_mv": math.nan}) == "no estimate"
