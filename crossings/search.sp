@@ -61,11 +61,14 @@ cfault fault 0 10f
 .meas tran t_enable param='tenable'
 
 .control
-save v(vtune) v(done) v(fault) v(code0) v(code1) v(code2) v(code3)
+save v(vtune) v(enable) v(done) v(fault) v(code0) v(code1) v(code2) v(code3)
 * Set the analog truncation tolerance to 3, as in the lock deck, since ngspice cuts it to 1 for
 * any deck with code models
 set xtrtol=3
+
+* Write the lines even after a stop, since the code no longer changes once DONE is high
 tran 10n $&tstop 0 $&tmax
+wrdata search.txt v(done) v(fault) v(code0) v(code1) v(code2) v(code3)
 .endc
 
 .end

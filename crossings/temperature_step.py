@@ -54,6 +54,8 @@ def kept_section(text, heading=HEADING):
 def against_range(figures):
     """Words that place a trim's VTUNE against the tuning range."""
     needed, low, high = figures.get("vtune_needed", math.nan), figures["range_low"], figures["range_high"]
+    if not figures.get("reachable", 1):
+        return "outside, no VTUNE puts the master at 1 MHz"
     if math.isnan(needed):
         return "no estimate"
     margin = figures["range_margin_mv"]
@@ -113,15 +115,16 @@ def trim_row(label, run, figures, lines, passed):
         return f"| {label} | {figures.get('code', math.nan):.0f} | failed, {error} | | | {folder} |"
     if figures["trim_converged"]:
         needed = f"{figures['vtune']:.3f} V"
+    elif not figures.get("reachable", 1):
+        needed = "none, the master stops tuning first"
     elif math.isnan(figures["vtune_needed"]):
         needed = "not reached"
     else:
         needed = f"not reached, about {figures['vtune_needed']:.2f} V by the last secant"
     best = f"{figures['master_khz']:.1f} kHz at {figures['vtune']:.3f} V"
-    if not math.isnan(figures.get("dead_above", math.nan)):
-        best += f", no oscillation at {figures['dead_above']:.3f} V"
-    if not math.isnan(figures.get("dead_below", math.nan)):
-        best += f", no oscillation at {figures['dead_below']:.3f} V"
+    for key in ("lost_above", "lost_below"):
+        if not math.isnan(figures.get(key, math.nan)):
+            best += f", stops or no longer tunes at {figures[key]:.3f} V"
     return f"| {label} | {figures['code']:.0f} | {needed} | {best} | {against_range(figures)} | {folder} |"
 
 
@@ -148,7 +151,10 @@ def section(searches, results, command):
             error = next((line for line in reversed(lines) if line.startswith("error:")), "no figures")
             out.append(f"| {ENDS[corner]} | none | failed, {error} | | | `{run.folder}` |")
             continue
-        source = "lock deck" if figures.get("from_lock") else "search deck, after the lock stopped or was skipped"
+        source = "lock deck" if figures.get("from_lock") else "search deck"
+        stop = figures.get("search_stop_us", math.nan)
+        if not math.isnan(stop):
+            source += f", stopped by ngspice at {stop:.1f} us with DONE high"
         locked = f"{figures['vtune_final']:.3f} V" if "vtune_final" in figures else "no lock"
         out.append(f"| {ENDS[corner]} | {figures['code']:.0f} | {source} | {figures['done_us']:.1f} us | {locked} | `{run.folder}` |")
     out += ["", "| Trim | Code | VTUNE for 1 MHz | Master nearest 1 MHz | Against the range | Run folder |",

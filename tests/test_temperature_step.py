@@ -4,6 +4,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 CROSSINGS = Path(__file__).resolve().parent.parent / "crossings"
@@ -66,6 +67,13 @@ def test_flat_master_stalls(bench):
     assert bench.next_vtune([(0.6, 0.7e6), (0.8, 0.7e6)], [], 1e6, 0.87e6, 0.1, 1.1) is None
 
 
+def test_a_point_against_the_slope_does_not_tune(bench):
+    points = [(0.6, 0.71e6), (0.77, 0.79e6), (0.85, 0.83e6)]
+    assert bench.tunes(points, 0.81, 0.81e6)
+    assert not bench.tunes(points, 0.89, 0.56e6)
+    assert not bench.tunes(points, 0.7, 0.8e6)
+
+
 def test_range_margin_is_negative_outside(bench):
     assert bench.range_margin(0.6, 0.25, 0.95) == pytest.approx(0.35)
     assert bench.range_margin(1.0, 0.25, 0.95) == pytest.approx(-0.05)
@@ -106,3 +114,28 @@ def test_vtune_is_placed_against_the_range(step):
     assert step.against_range(base | {"vtune_needed": 0.6, "range_margin_mv": 350}).startswith("inside, 350 mV")
     assert step.against_range(base | {"vtune_needed": 1.1, "range_margin_mv": -150}) == "outside, 150 mV above the range"
     assert step.against_range(base | {"vtune_needed": math.nan, "range_margin_mv": math.nan}) == "no estimate"
+    unreachable = base | {"vtune_needed": math.nan, "range_margin_mv": math.nan, "reachable": 0}
+    assert step.against_range(unreachable).startswith("outside, no VTUNE")
+
+
+def search_lines(stop):
+    time = np.arange(0, stop, 1e-7)
+    done = np.where(time > 50e-6, 1.2, 0.0)
+    fault = np.zeros_like(time)
+    bits = [np.where(time > 50e-6, level, 1.2) for level in (1.2, 0.0, 1.2, 1.2)]
+    return time, [done, fault, *bits]
+
+
+def test_code_is_read_after_done_from_a_stopped_run(bench):
+    time, lines = search_lines(61.5e-6)
+    code, rise, fault = bench.code_after_done(time, lines, 1.2)
+    assert code == 13
+    assert rise == pytest.approx(50e-6, abs=2e-7)
+    assert fault == 0
+
+
+def test_no_code_before_done_has_held(bench):
+    time, lines = search_lines(50.5e-6)
+    assert bench.code_after_done(time, lines, 1.2) is None
+    time, lines = search_lines(40e-6)
+    assert bench.code_after_done(time, lines, 1.2) is None
