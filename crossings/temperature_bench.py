@@ -16,7 +16,7 @@ STOP = 20e-6
 KVCO = 0.87e6
 SEARCH_STOP = 75e-6
 TENABLE = 6e-6
-STALL = 5e-3
+STALL = 0.5e-3
 
 # Tuning range of bench tuning and of the matching trim: 0.25 V from either rail
 RANGE_MARGIN = 0.25

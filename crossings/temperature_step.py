@@ -108,6 +108,19 @@ def trims(pairs, attempts):
     return results
 
 
+def crossing_sentence(label, figures):
+    """One sentence on a crossing trim against the tuning range."""
+    low, high = figures["range_low"], figures["range_high"]
+    best = f"{figures['master_khz']:.1f} kHz ({figures['master_error_pct']:+.1f} %) at {figures['vtune']:.3f} V"
+    if not figures.get("reachable", 1):
+        return f"{label}, no VTUNE puts the master at 1 MHz. It comes nearest at {best} and stops tuning beyond."
+    if figures["trim_converged"]:
+        return f"{label}, the master needs VTUNE at {figures['vtune']:.3f} V, {against_range(figures)}."
+    edge = low if figures["vtune"] < low else high if figures["vtune"] > high else None
+    where = "inside the range" if edge is None else f"{abs(figures['vtune'] - edge) * 1e3:.0f} mV beyond the range"
+    return f"{label}, the trim ends at {best}, {where}, without reaching 1 MHz."
+
+
 def trim_row(label, run, figures, lines, passed):
     folder = f"`{run.folder}`"
     if not passed or "vtune" not in figures:
@@ -120,7 +133,7 @@ def trim_row(label, run, figures, lines, passed):
     elif math.isnan(figures["vtune_needed"]):
         needed = "not reached"
     else:
-        needed = f"not reached, about {figures['vtune_needed']:.2f} V by the last secant"
+        needed = f"not reached, the last secant gives {figures['vtune_needed']:.3f} V"
     best = f"{figures['master_khz']:.1f} kHz at {figures['vtune']:.3f} V"
     for key in ("lost_above", "lost_below"):
         if not math.isnan(figures.get(key, math.nan)):
@@ -159,7 +172,7 @@ def section(searches, results, command):
         out.append(f"| {ENDS[corner]} | {figures['code']:.0f} | {source} | {figures['done_us']:.1f} us | {locked} | `{run.folder}` |")
     out += ["", "| Trim | Code | VTUNE for 1 MHz | Master nearest 1 MHz | Against the range | Run folder |",
             "|---|---|---|---|---|---|"]
-    leaves = []
+    leaves, sentences = [], []
     for name, (run, figures, lines, passed) in results.items():
         corner, source = name.split("_with_")
         label = f"at {ENDS['tt_' + corner]}, code of {ENDS['tt_' + source]}"
@@ -167,14 +180,18 @@ def section(searches, results, command):
         if corner != source and passed and "range_margin_mv" in figures:
             margin = figures["range_margin_mv"]
             leaves.append(math.isnan(margin) or margin < 0 or not figures["trim_converged"])
+            sentences.append(crossing_sentence(f"At {ENDS['tt_' + corner]} with the code found at {ENDS['tt_' + source]}",
+                                               figures))
     out.append("")
 
     # Verdict for the VTUNE window
+    out += sentences + [""] if sentences else []
     if not leaves:
         out.append("No crossing trim gave a figure, so the question of the VTUNE window stays open.")
+    elif all(leaves):
+        out.append("VTUNE leaves the tuning range in both crossings, so the figure of row vtune_window is a miss.")
     elif any(leaves):
-        out.append("VTUNE leaves the tuning range, or the master does not reach 1 MHz, in at least one crossing. "
-                   "Row vtune_window stays open.")
+        out.append("VTUNE leaves the tuning range in one crossing, so the figure of row vtune_window is a miss.")
     else:
         out.append("VTUNE stays inside the tuning range in both crossings.")
     out += ["", "Each trim step as the bench printed it:", "", "```"]

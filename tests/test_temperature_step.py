@@ -139,3 +139,14 @@ def test_no_code_before_done_has_held(bench):
     assert bench.code_after_done(time, lines, 1.2) is None
     time, lines = search_lines(40e-6)
     assert bench.code_after_done(time, lines, 1.2) is None
+
+
+def test_crossing_sentences_name_the_miss(step):
+    base = {"range_low": 0.25, "range_high": 0.95, "master_error_pct": -29.9}
+    dead = base | {"reachable": 0, "trim_converged": 0, "master_khz": 700.9, "vtune": 0.857}
+    assert "no VTUNE puts the master at 1 MHz" in step.crossing_sentence("At 125 C", dead)
+    low = base | {"reachable": 1, "trim_converged": 0, "master_khz": 1120.3, "vtune": 0.1, "master_error_pct": 12.0}
+    assert "150 mV beyond the range" in step.crossing_sentence("At -40 C", low)
+    found = base | {"reachable": 1, "trim_converged": 1, "master_khz": 1000.5, "vtune": 0.577,
+                    "vtune_needed": 0.577, "range_margin_mv": 327}
+    assert "needs VTUNE at 0.577 V, inside" in step.crossing_sentence("At 125 C", found)
