@@ -168,3 +168,57 @@ untuned:
   row cutoff_untuned, measured on the schematic: 1155743 Hz (no limit) at ff_cold_slow_passives
   Not a sign-off. Schematic of tune_bias, gm_cell, gm_cmfb, cap_bank; runs in build/crossings/untuned_ff_cold_slow_passives/spec
 ```
+
+## Search at one end, run at the other
+
+tt, 1.20 V, typ passives, schematic. The code is searched at one end of the temperature range and held, and
+the master is trimmed to 1 MHz within 0.2 % at the other end by held transients, as the matching trim does.
+This section is written by `crossings/temperature_step.py` (`make temperature-step LOCK=0`), which ran
+`signoff sim crossings/crossings.toml temperature_search --corner CORNER` at tt_cold (-40 C) and tt_hot (125 C), then
+`signoff sim crossings/crossings.toml temperature_trim --corner CORNER` with the code in TEMPERATURE_STEP_CODE.
+Every deck's log is read for a failed operating point.
+
+The tuning range is 0.25 V to 0.95 V, the range of bench tuning and of the matching trim.
+The trim may probe up to 0.1 V from a rail, to find a VTUNE needed outside the range.
+
+| Search | Code | Source | Search time from EN | VTUNE after lock | Run folder |
+|---|---|---|---|---|---|
+| -40 C | 10 | search deck, stopped by ngspice at 61.5 us with DONE high | 37.8 us | no lock | `build/tempstep/search_tt_cold` |
+| 125 C | 2 | search deck | 45.0 us | no lock | `build/tempstep/search_tt_hot` |
+
+| Trim | Code | VTUNE for 1 MHz | Master nearest 1 MHz | Against the range | Run folder |
+|---|---|---|---|---|---|
+| at 125 C, code of -40 C | 10 | none, the master stops tuning first | 700.9 kHz at 0.857 V, stops or no longer tunes at 0.864 V | outside, no VTUNE puts the master at 1 MHz | `build/tempstep/hot_with_cold` |
+| at -40 C, code of 125 C | 2 | not reached, the last secant gives -0.001 V | 1120.3 kHz at 0.100 V | outside, 251 mV below the range | `build/tempstep/cold_with_hot` |
+| at -40 C, code of -40 C | 10 | 0.589 V | 1000.1 kHz at 0.589 V | inside, 339 mV from the nearer end | `build/tempstep/cold_with_cold` |
+| at 125 C, code of 125 C | 2 | 0.577 V | 1001.5 kHz at 0.577 V | inside, 327 mV from the nearer end | `build/tempstep/hot_with_hot` |
+
+At 125 C with the code found at -40 C, no VTUNE puts the master at 1 MHz. It comes nearest at 700.9 kHz (-29.9 %) at 0.857 V and stops tuning beyond.
+At -40 C with the code found at 125 C, the trim ends at 1120.3 kHz (+12.0 %) at 0.100 V, 150 mV beyond the range, without reaching 1 MHz.
+
+VTUNE leaves the tuning range in both crossings, so the figure of row vtune_window is a miss.
+
+Each trim step as the bench printed it:
+
+```
+hot_with_cold:
+  trim: code 10, vtune 0.6000 V gives 602.36 kHz
+  trim: code 10, vtune 1.0571 V: the master does not oscillate (fewer than three rising crossings)
+  trim: code 10, vtune 0.8285 V gives 692.60 kHz
+  trim: code 10, vtune 0.9428 V: the master does not oscillate (fewer than three rising crossings)
+  trim: code 10, vtune 0.8857 V gives 493.71 kHz, against the slope of the points before, so the master no longer tunes there
+  trim: code 10, vtune 0.8571 V gives 700.92 kHz
+  trim: code 10, vtune 0.8714 V gives 540.74 kHz, against the slope of the points before, so the master no longer tunes there
+  trim: code 10, vtune 0.8642 V gives 601.97 kHz, against the slope of the points before, so the master no longer tunes there
+cold_with_hot:
+  trim: code 2, vtune 0.6000 V gives 1716.80 kHz
+  trim: code 2, vtune 0.1000 V gives 1120.27 kHz
+  trim: the next step repeats a VTUNE already tried
+cold_with_cold:
+  trim: code 10, vtune 0.6000 V gives 1013.83 kHz
+  trim: code 10, vtune 0.5841 V gives 994.16 kHz
+  trim: code 10, vtune 0.5888 V gives 1000.08 kHz
+hot_with_hot:
+  trim: code 2, vtune 0.6000 V gives 1019.64 kHz
+  trim: code 2, vtune 0.5774 V gives 1001.54 kHz
+```
