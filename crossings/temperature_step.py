@@ -186,6 +186,9 @@ def section(searches, results, command):
 
     # Verdict for the VTUNE window
     out += sentences + [""] if sentences else []
+    if any(not math.isnan(figures.get(key, math.nan)) for _, figures, _, _ in results.values()
+           for key in ("lost_above", "lost_below")):
+        out += ["Where the master stops or no longer tunes is described in `doc/notes/master-common-mode-top-hot.md`.", ""]
     if not leaves:
         out.append("No crossing trim gave a figure, so the question of the VTUNE window stays open.")
     elif all(leaves):

@@ -196,6 +196,8 @@ The trim may probe up to 0.1 V from a rail, to find a VTUNE needed outside the r
 At 125 C with the code found at -40 C, no VTUNE puts the master at 1 MHz. It comes nearest at 700.9 kHz (-29.9 %) at 0.857 V and stops tuning beyond.
 At -40 C with the code found at 125 C, the trim ends at 1120.3 kHz (+12.0 %) at 0.100 V, 150 mV beyond the range, without reaching 1 MHz.
 
+Where the master stops or no longer tunes is described in `doc/notes/master-common-mode-top-hot.md`.
+
 VTUNE leaves the tuning range in both crossings, so the figure of row vtune_window is a miss.
 
 Each trim step as the bench printed it:
