@@ -18,6 +18,7 @@ SEARCH_STOP = 75e-6
 TENABLE = 6e-6
 STALL = 0.5e-3
 
+
 # Tuning range of bench tuning and of the matching trim: 0.25 V from either rail
 RANGE_MARGIN = 0.25
 
@@ -49,6 +50,8 @@ def next_vtune(points, lost, target, kvco, low, high):
     if vtune is None:
         return None
     vtune = min(max(vtune, low), high)
+
+    # Halve the way to a VTUNE that lost the master, rather than step past it
     last = points[-1][0]
     above = [point for point in lost if point > last]
     below = [point for point in lost if point < last]
@@ -58,6 +61,8 @@ def next_vtune(points, lost, target, kvco, low, high):
     elif below and vtune <= max(below):
         edge = max(below)
         vtune = 0.5 * (edge + min(tried for tried, _ in points if tried > edge))
+
+    # Stop on a VTUNE already tried
     if any(abs(tried - vtune) < STALL for tried in [tried for tried, _ in points] + list(lost)):
         return None
     return vtune
@@ -152,6 +157,8 @@ def trim(header, netlist, folder, code):
     points, lost = [], []
     vtune = 0.5 * supply
     for trial in range(TRIALS):
+
+        # Hold the code and VTUNE, and keep each trial's master
         try:
             frequency, _ = whole.held(header, netlist, folder, code, vtune, stop=STOP, name=f"held{trial}")
             shutil.copy(folder / "master.txt", folder / f"master{trial}.txt")
@@ -163,6 +170,8 @@ def trim(header, netlist, folder, code):
             if not points:
                 break
         else:
+
+            # Count a point against the slope as lost, since the master no longer tunes there
             if not tunes(points, vtune, frequency):
                 lost.append(vtune)
                 print(f"trim: code {code}, vtune {vtune:.4f} V gives {frequency / 1e3:.2f} kHz, against the slope of the "
@@ -176,6 +185,8 @@ def trim(header, netlist, folder, code):
         if vtune is None:
             print("trim: the next step repeats a VTUNE already tried", flush=True)
             break
+
+    # Report the point nearest 1 MHz and the VTUNE it needs
     if not points:
         raise measure.MeasureError(f"the master does not oscillate at code {code} and VTUNE {lost[0]:.3f} V")
     best_vtune, best_frequency = min(points, key=lambda point: abs(point[1] - TARGET))
