@@ -40,13 +40,13 @@ lock-retry: python rtl layout-reduced
 	LPF_ATTEMPTS=3 $(SIGNOFF) sim signoff/lpf.toml tuned --corner $(CORNER) --out build/lock-retry/$(CORNER)
 
 # Run each block's bench at the crossings of the ranges, outside CI
-crossings: python
+crossings: python rtl layout-reduced
 	$(PYTHON) crossings/report.py
 
 # Search the code at one end of the temperature range and trim the master at the other, outside CI.
 # LOCK=0 takes each code from the search deck alone and skips the lock deck.
 LOCK ?= 1
-temperature-step: python rtl
+temperature-step: python rtl layout-reduced
 	$(PYTHON) crossings/temperature_step.py $(if $(filter 0,$(LOCK)),--no-lock)
 
 # Run the unit tests of the measurements and the model

@@ -67,6 +67,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make layout-check` | Runs the kit's KLayout DRC on the integrator and the core, extracts the core and compares it in netgen |
 | `make layout-picture` | Draws `doc/core_layout.png` from the core's GDS |
 | `make crossings` | Runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` |
+| `make temperature-step` | Searches the code at -40 C and trims the master at 125 C with it, and the reverse, and writes their section of `doc/crossings.md` (`LOCK=0` takes the code from the search deck alone) |
 | `make lock-retry CORNER=name` | Runs bench `tuned` at one corner with up to three lock attempts |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/core.toml` holds the drawn core to its DRC, LVS and capacitance extraction, and to the row master_slave_match in `signoff/core.limits.toml`.
