@@ -29,6 +29,6 @@ The master cells take their inputs from the master nodes, which sit 23 to 28 mV 
 | tt | 1021.8 | 1021.0 | -0.08 % |
 | ff_hot | 896.0 | 879.3 | -1.86 % |
 
-At ff_hot the pair works at the edge of saturation, so a higher input common mode lifts its sources, takes Vds from it and lowers Gm. That accounts for nearly all of the -2.34 % of bench `master` at ff_hot (run `build/master/g7_ff_hot`). The limiter does not: its small-signal load on node 1 at the hold voltage of each corner is 74 to 81 fF a side at all five corners (hand runs `build/master/diag/yl_<corner>.log`), a spread of 0.04 % in frequency.
+At ff_hot the pair works at the edge of saturation, so a higher input common mode lifts its sources, takes Vds from it and lowers Gm. That accounts for nearly all of the -2.33 % of bench `master` at ff_hot in the clean-clone CI run of the schematic. The limiter does not: its small-signal load on node 1 at the hold voltage of each corner is 74 to 81 fF a side at all five corners (hand runs `build/master/diag/yl_<corner>.log`), a spread of 0.04 % in frequency.
 
 The error at ff_hot therefore goes with the master's common mode, and a cload cannot follow it. It closes with the common-mode fix that the note on the master's common mode describes, and the slave integrators of the filter, whose inputs are other integrators' outputs, see the same shift.
