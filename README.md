@@ -17,42 +17,46 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-Every figure below comes from the schematic, from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held. The worst corner is the one nearest its limit among the corners that gave a figure.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. The master, the first slave integrator and the limiter are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held.
 
-| Row | Limit | Figure at tt | Worst corner | Bench |
+| Row | Limit | Figure | Corners without a figure | Bench |
 |---|---|---|---|---|
-| Cutoff after calibration | 940 to 1060 kHz | 1002.0 kHz | 949.8 kHz at ff_hot, none at ss_cold and ff_cold | `tuned` |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 55.8 us | 86.3 us at ss_hot | `tuned` |
-| DC gain | 0 +- 0.5 dB | -0.051 dB | -0.108 dB at ss_hot | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -51.9 dB | -45.8 dB at ff_hot | `tuned` |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 170.0 uVrms, estimated from .noise | 233.2 uVrms at ss_hot | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | 0.584 mA | tt only | `tuned` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 981.3 kHz to 1.039 MHz over 12 samples | 4 samples give no figure | `matching` |
-| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.130 to +0.118 dB over 12 samples | 4 samples give no figure | `matching` |
-| Cutoff before calibration (reported) | none | 1.019 MHz at code 6 | 649 kHz at ss_hot, 1.501 MHz at ff_cold | `untuned` |
-| Gm change over the VTUNE range | at least -15 % and +15 % | -34.9 % and +22.1 % | +17.5 % at ss_hot | `tuning` |
-| CMFB phase margin, worst node | at least 45 degrees | 61.5 degrees at code 0 | 58.9 degrees at ff_cold | `gm_cell` |
-| Master start-up | at most 10 us | 1.8 us | 2.6 us at ss_hot | `master` |
+| Cutoff after calibration | 940 to 1060 kHz | 919.5 kHz at ff_hot | tt, ss_cold, ss_hot, ff_cold | `tuned` |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 65.3 us at ff_hot | tt, ss_cold, ss_hot, ff_cold | `tuned` |
+| DC gain | 0 +- 0.5 dB | +0.072 dB at ff_hot | as above | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -45.3 dB at ff_hot | as above | `tuned` |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 208.5 uVrms at ff_hot, estimated from .noise | as above | `tuned` |
+| Supply current, IREF included | at most 1.0 mA | none | tt | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 968.3 to 996.0 kHz over 14 samples | samples 14 and 15 | `matching` |
+| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.214 to +0.004 dB over 14 samples | samples 14 and 15 | `matching` |
+| Cutoff before calibration (reported) | none | 946.8 kHz at tt, code 6 | | `untuned` |
+| Gm change over the VTUNE range | at least -15 % and +15 % | -20.9 % and +17.5 % at the worst corners | | `tuning` |
+| CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold | | `gm_cell` |
+| Master start-up | at most 10 us | 2.65 us at ss_hot | | `master` |
 
-The searched codes are 7 at tt, 4 at ff_hot and 0 at ss_hot. ngspice stops the lock transient at ss_cold and ff_cold with a time step too small, so those corners give no held figures. In the mismatch run 4 of the 16 samples give no figure, because their operating point fails even from a node set of their own transient op solution, or leaves no solution to take one from. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
+ngspice stops the lock transient with a time step too small at tt (98.50 us), ss_cold (56.50 us) and ff_cold (57.25 us), so those corners give no held figures. At ss_hot the master stopped oscillating after DONE, VTUNE ran to 1.068 V and the held deck found no oscillation. ff_hot searched code 3, locked and gives the figures above, its cutoff 2.2 % below the limit. In the mismatch run the held deck of sample 14 failed its operating point, and in sample 15 the master stopped at 0.734 V of VTUNE during the trim. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
 
 ## Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core from the kit's device generators: the master's two integrators and the first slave integrator as one subcell side by side, the limiter, the comparator with the dummy comparator pair, and the slave's extra 120 fF floor a side as its own cell. Every figure below comes from `signoff run signoff/core.toml` in the clean-clone CI run of this design, on the extracted core.
+`layout/core.tcl` draws the core from the kit's device generators: the master's two integrators and the first slave integrator as one subcell side by side, the limiter, the comparator with the dummy comparator pair, and the slave's extra 120 fF floor a side as its own cell. Input pairs sit in ABBA halves between dummies, the degeneration segments of the two sides alternate, each integrator's capacitors form a common-centroid array ringed by dummy units, and a substrate ring surrounds each block. A Metal1 comb on the slave's nodes gives them the master's wiring. Every figure below comes from `signoff run signoff/core.toml` in the clean-clone CI run of this design.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 markers |
 | LVS, netgen | match |
-| Extraction | capacitance only, wiring per net in `doc/notes/core-layout.md` |
-| Area | 1.067 mm2 |
+| Extraction | capacitance only, reduced by `layout/reduce.py` |
+| Area | 1.219 mm2 |
 | Planted layout fault (master crossing drawn straight) | fails LVS |
 
-Bench `core_match` holds the master's frequency against the slave integrator's unity-gain frequency at code 6 and VTUNE at half the supply, limit 2 %. It gave -0.57 % at tt and +0.10 % at ss_hot in the same CI run. At ss_cold, ff_cold and ff_hot a deck's operating point failed, so those corners give no figure yet.
+Bench `core_match` holds the master's frequency against the slave integrator's unity-gain frequency at code 6 and VTUNE at half the supply, limit 2 %, on the extracted core.
 
-The drawn core is not yet listed in `signoff/lpf.toml`, so the whole-circuit benches above still run its schematic.
+| Corner | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Error | +0.69 % | +0.70 % | -1.30 % | +1.10 % | +0.07 % |
+
+Every bench simulates Magic's extraction with its fingers, resistor segments and capacitances joined, 184 devices and 7 rsil against 693 and 286, which keeps 13.24 pF of the 16.52 pF of wiring (the rest is the series path through the resistor bodies). The whole-circuit benches in the results above run the drawn core in this form. The undrawn slave integrators carry the drawn one's wiring as 1.22 pF a side. The notes `doc/notes/extracted-core-reduction.md` and `doc/notes/slave-wire-load-from-extraction.md` give the reasons.
 
 ## Using it
 
