@@ -21,3 +21,7 @@ Bench `master_matching` on the schematic, run `build/master/mm2`, samples 5, 12,
 | Error against the slave integrator | +1.80 % | within 1 % |
 
 Each sample took about 53 s of one thread, so 16 samples take about 14 CPU minutes. The error with mismatch is the mismatch between the master's and the slave's integrators, and the common mode follows the cells' CMFB as in the note on the master's common mode.
+
+## Enable low and a supply sweep, without the limiter's rest state
+
+Bench `master` was given its own EN source, low in the operating point, and bench `master_matching` a second try from a node set at the end of a DC sweep of VDD up to the corner's supply, both on the extracted core (run build/lead/mm17, tt, 16 samples). Without a rest state of node 1 in the limiter, the master's DC loop holds node 1 near zero, where the comparator's hysteresis makes the operating point bistable, and 10 of the first 13 samples failed their operating point, against 6 of 16 with EN following the supply (run build/lead/mm16). Both changes were taken out. The limiter's rest state that makes them work moved the extracted core_match error to -3.30 % at ff_hot and -2.05 % at ff_cold, so it is not in the design yet.
