@@ -4,6 +4,7 @@ import sys
 
 from lpf import measure, spice, whole
 
+
 def main():
     header, netlist, folder = spice.environment()
     vtune = 0.5 * spice.supply()
