@@ -17,7 +17,7 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. The master, the first slave integrator and the limiter are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. In benches `tuned`, `matching` and `master` the master, the first slave integrator and the limiter are the drawn core's reduced extraction, and the rest of the filter is schematic. Benches `untuned`, `tuning` and `gm_cell` run the schematic alone. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held.
 
 | Row | Limit | Figure | Corners without a figure | Bench |
 |---|---|---|---|---|

@@ -18,3 +18,7 @@ The master's common mode leaves VCM by hundreds of millivolts at the top of the 
 ## What it means for the tuning
 
 At 125 C the master tunes only up to about 0.86 V, not to 0.95 V. With the code searched at -40 C held, the master reaches 700.9 kHz at most, and its slope of about 0.4 MHz/V below 0.83 V would need VTUNE near 1.6 V, above the supply. The loop would drive VTUNE to the rail and lose the master. A search run again when VTUNE nears an end of its window (row vtune_window) avoids the range where this happens, but the master's common mode at high bias when hot is still open.
+
+## In the whole circuit at ss_hot
+
+In the clean-clone CI run with the drawn core (bench `tuned`, ss_hot, extracted core), the search ended on code 0 at 60 us with VTUNE at 0.540 V. Within 5 us of DONE, VTUNE rose to 0.93 V, and it reached 1.068 V by the end. The held deck at that VTUNE found no oscillation. The pump drove up without pause, so the master's edges stopped reaching the detector. The same run before the undrawn integrators got their 1.22 pF wire load (run build/lead/tuned_ss_hot) locked at 0.570 V in 71.1 us. The master's bias lines are shared with the slave, but no mechanism linking the slave's load to the master's stop was found. The fix is not known. Row cutoff and the held rows list ss_hot as giving no figure.

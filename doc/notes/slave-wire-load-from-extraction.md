@@ -13,3 +13,7 @@ The master's two integrators and the first slave integrator are drawn, and their
 Each undrawn integrator carries the drawn slave integrator's wiring as a load of 1.22 pF a side to VSS in `circuits/integrator.sp`. The value makes a schematic integrator's unity-gain frequency equal the extracted one. Bench `core_match` at tt gave 1035.3 kHz for the slave integrator with no wiring (run build/lead/cms_a, schematic core), 996.6 kHz with 600 fF a side added to VSS (run build/lead/cms_b), and 959.3 kHz on the extracted core (run build/lead/cm2_tt). 1/f is linear in the added load, which puts the extracted wiring at 1224 fF a side. It is larger than the 700 fF of wiring per net because the coupling between the two nodes of a pair counts twice in the differential mode.
 
 The estimate also loads the drawn integrators when the core runs as a schematic (crossings, `--schematic`), where it stands for the same wiring.
+
+## Result
+
+In the clean-clone CI run with the load in place, ff_hot locked and gave a cutoff of 919.5 kHz against 1007.3 kHz before, 2.2 % below the limit, with the master 0.39 % slow. This is the slave's own error at ff_hot, which the 30 fF estimate had hidden. At ss_hot the master stopped after DONE (doc/notes/master-common-mode-top-hot.md). The other corners stopped in the lock transient.
