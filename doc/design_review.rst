@@ -174,3 +174,78 @@ Held when the drawn core first ran in the whole-circuit benches.
      - Input pairs in ABBA halves between dummies, degeneration segments interleaved, the array on a common centroid with a ring of dummy units, a substrate ring around each block, and a Metal1 comb on the slave's nodes sized to the master's wiring.
      - ``core_match`` at every corner on the extracted core, row ``master_slave_match``
 
+
+Review of the corners and the drawn core
+----------------------------------------
+
+Held on the design with the drawn core in every bench, after a clean-clone run of the whole CI and runs of single sg13_lv devices at the five corners. Rows 24, 25, 27 and 30 to 35 wait for the folded-cascode gm cell, which replaces the telescopic cell, and the core drawn again with it. The other rows are mended in the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The telescopic stack does not fit at hot. The cell's input and output common modes are both VCM, so the pair and its NMOS cascode share the pair's Vgs, and the smallest margin is 3.7 mV at ss_hot and -19.7 mV at ff, 1.08 V, 125 C. No cascode can be dropped, because a single sg13_lv_nmos gives a gm/gds of only 24 to 50.
+     - Blocks every row at the hot corners
+     - Waits for the folded-cascode gm cell.
+     - ``gm_cell`` headroom and Gm/Go at every corner and crossing
+   * - 25
+     - The CMFB loop gain is 5.4 to 12.7 dB, because the tails work at the edge of saturation and the error amplifier has a diode load. The nodes sit 20 to 70 mV off VCM. At 125 C the master stops tuning above about 0.86 V of VTUNE, and at ss, 1.08 V, 125 C with fast passives it dies.
+     - Blocks the master at the hot crossings and after a temperature step
+     - Waits for the folded-cascode gm cell, with at least 30 dB of CMFB gain on the folding sources, long tails, an error amplifier with gain and Miller compensation.
+     - ``gm_cell`` loop gain and phase margin, ``master`` common mode at every corner and over 16 samples, and the master held at 125 C up to the top of the VTUNE range
+   * - 26
+     - The lock deck stopped with a time step too small at tt (98.50 us), ss_cold (56.50 us) and ff_cold (57.25 us), each within 1 ns of a CLK edge, and at ss_hot it lost its master after DONE. The stops came after the deck's truncation tolerance had been raised from 1 to 3 to save CPU time. function_tt, met at the first landing, went back on the pending list.
+     - Blocks function_tt and every held row at four corners
+     - The lock deck runs at a truncation tolerance of 1 and may take up to 45 CPU minutes a corner. Bench ``tuned`` prints the time that the lock deck reached and its CPU time.
+     - ``tuned`` runs its lock deck to its end at every corner, and function_tt is met in CI
+   * - 27
+     - At ff_hot the slave's cutoff is 919.5 kHz while the held master runs within 0.39 % of 1 MHz. An off bank switch leaks at hot, so its bottom plate settles on VSS, where its conductance is its leakage over kT/q (3.2 uS for bit 3 at ff, 125 C). In series with the off capacitor that is a loss above about 64 kHz, which lowers both sections' Q. The master's amplitude loop cancels the same loss, so the tuning never sees it.
+     - Blocks the cutoff at ff_hot
+     - The model carries the off switches' conductance. The circuit fix waits for the folded-cascode gm cell and the bank drawn again with off switches at a negative Vgs.
+     - ``tuned`` prints the 100 kHz gain against DC and each section's f0 and Q at every corner, and ``model`` holds model_agreement at ff_hot
+   * - 28
+     - Row ``kvco`` divided dGm/dVTUNE by a fixed 8 pF, so it read the untuned spread (0.49 to 1.83 MHz/V) and not the loop's gain at the searched code.
+     - Erodes the loop margin at ff_cold
+     - The row is measured at the code that the search picks and the VTUNE at which the master locks with it. The V to I that meets the window waits for the folded-cascode gm cell.
+     - ``tuning`` prints ``kvco_mhz_per_v`` at every corner
+   * - 29
+     - Operating points still failed over mismatch, in 6 of 16 samples of ``master_matching`` even from a node set, and in the held deck of ``matching`` sample 14.
+     - Blocks every mismatch row
+     - The master deck starts from a power-up transient with the supply ramped from zero, as the master starts on silicon. Each small-signal deck of ``matching`` starts from a node set taken at the end of its held transient.
+     - ``master_matching`` and ``matching`` give a figure for 16 of 16 samples
+   * - 30
+     - The drawn core covers 1.219 mm2, most of it empty, and its wiring puts about 1.22 pF on each integrator node, which the slave copies with a metal comb. The script that draws it routes every net on a bus line and channel tracks.
+     - Erodes the master-slave match and the area
+     - Waits for the folded-cascode gm cell. The core is then drawn again by a short script specific to it, with devices placed by hand and straight wires.
+     - Core area and extracted wiring capacitance a node, in the README
+   * - 31
+     - A CMFB on the NMOS sinks cannot work at ff, 1.08 V, 125 C, since no sense amplifier reaches the sinks' low gate voltage.
+     - Blocks the common-mode rows at 125 C
+     - Waits for the folded-cascode gm cell, whose CMFB controls a part of the PMOS folding sources.
+     - ``gm_cell`` at ff, 1.08 V, 125 C
+   * - 32
+     - Weak-inversion folding sources and sinks would carry about 9 Gm of noise conductance, about 235 uVrms before flicker.
+     - Blocks the noise row
+     - Waits for the folded-cascode gm cell, with sources and sinks in strong inversion (about 0.2 V of saturation voltage).
+     - ``tuned`` noise at every corner
+   * - 33
+     - Even at the searched code the present V to I spreads Kvco 1.99 times against a window of 1.59 times, because its rsil slope sits on an IREF floor.
+     - Blocks the Kvco row
+     - Waits for the folded-cascode gm cell, with tails on IREF times a fraction set by voltages alone.
+     - ``tuning`` Kvco at every corner
+   * - 34
+     - A CMFB error amplifier with gain puts a second pole near 120 kHz below the node pole, and the loop would cross near 2.5 MHz with about 6 degrees of margin.
+     - Blocks CMFB stability
+     - Waits for the folded-cascode gm cell, with Miller capacitors of about 2 pF from CMC to each output, counted in C and equal in master and slave.
+     - ``gm_cell`` phase margin at codes 0 and 15 at every corner
+   * - 35
+     - Less pair current with more degeneration raises HD3 as the cube of the signal current over the pair current, to about -42 dB at 10 uA.
+     - Erodes THD
+     - Waits for the folded-cascode gm cell, with at least 14 uA in each pair.
+     - ``tuned`` THD at every corner, and THD at codes 0, 6 and 15 at ff_cold
