@@ -1,6 +1,7 @@
 """Whole-filter runs shared by the command benches"""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,14 @@ STEPS = ("20n", "19n", "21n")
 LOCK_STEPS = ("19n", "20n", "21n")
 ATTEMPTS = int(os.environ.get("LPF_ATTEMPTS", "1"))
 HOLD_TOLERANCE = 1e-3
+
+# Trim of the master to 1 MHz by VTUNE
+TRIM_TARGET = 1e6
+TRIM_TOLERANCE = 0.002
+TRIM_TRIALS = 4
+TRIM_STOP = 20e-6
+TRIM_KVCO = 0.87e6
+TRIM_RANGE_MARGIN = 0.25
 
 # CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
@@ -119,6 +128,28 @@ def small_signal(header, netlist, folder, code, vtune):
     supply_gain, signal_gain = spice.need(figures, "supply_gain", "signal_gain")
     result["psr_db"] = 20 * np.log10(signal_gain / supply_gain)
     return result
+
+
+def trim(header, netlist, folder, code):
+    """Find the VTUNE that puts the master at 1 MHz: a first step from the nominal Kvco, then secant steps."""
+    points = []
+    vtune = 0.5 * spice.supply()
+    for trial in range(TRIM_TRIALS + 1):
+        if not TRIM_RANGE_MARGIN <= vtune <= spice.supply() - TRIM_RANGE_MARGIN:
+            raise measure.MeasureError(f"1 MHz needs VTUNE at {vtune:.3f} V, outside the tuning range")
+        frequency, _ = held(header, netlist, folder, code, vtune, stop=TRIM_STOP)
+        points.append((vtune, frequency))
+        print(f"trim: vtune {vtune:.4f} V gives {frequency / 1e3:.2f} kHz", file=sys.stderr, flush=True)
+        if abs(frequency / TRIM_TARGET - 1) < TRIM_TOLERANCE:
+            return vtune, frequency
+        if len(points) == 1:
+            vtune += (TRIM_TARGET - frequency) / TRIM_KVCO
+            continue
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise measure.MeasureError("the master frequency does not move with VTUNE")
+        vtune = v1 + (TRIM_TARGET - f1) * (v1 - v0) / (f1 - f0)
+    raise measure.MeasureError(f"the master is not within {TRIM_TOLERANCE:.1%} of 1 MHz after {TRIM_TRIALS} steps")
 
 
 def report(figures):

@@ -1,4 +1,4 @@
-"""Trim search of the matching bench against a master with a known tuning law"""
+"""Trim search of the master, shared by the matching and model benches, against a known tuning law"""
 
 import importlib.util
 from pathlib import Path
@@ -32,32 +32,32 @@ def master(monkeypatch, bench, law):
 
 def test_trim_finds_a_slow_master(monkeypatch, bench):
     calls = master(monkeypatch, bench, lambda vtune: 0.97e6 + 0.7e6 * (vtune - 0.6) + 0.2e6 * (vtune - 0.6) ** 2)
-    vtune, frequency = bench.trim("h", "n", "f", 6)
-    assert frequency == pytest.approx(1e6, rel=bench.TOLERANCE)
+    vtune, frequency = bench.whole.trim("h", "n", "f", 6)
+    assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
     assert vtune > 0.6
     assert len(calls) <= 4
 
 
 def test_trim_finds_a_fast_master(monkeypatch, bench):
     master(monkeypatch, bench, lambda vtune: 1.04e6 + 1.1e6 * (vtune - 0.6))
-    vtune, frequency = bench.trim("h", "n", "f", 6)
-    assert frequency == pytest.approx(1e6, rel=bench.TOLERANCE)
+    vtune, frequency = bench.whole.trim("h", "n", "f", 6)
+    assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
     assert vtune == pytest.approx(0.6 - 0.04 / 1.1, abs=2e-3)
 
 
 def test_trim_fails_when_vtune_does_nothing(monkeypatch, bench):
     master(monkeypatch, bench, lambda vtune: 0.8e6)
     with pytest.raises(measure.MeasureError):
-        bench.trim("h", "n", "f", 6)
+        bench.whole.trim("h", "n", "f", 6)
 
 
 def test_trim_fails_beyond_the_tuning_range(monkeypatch, bench):
     master(monkeypatch, bench, lambda vtune: 0.75e6 + 0.2e6 * (vtune - 0.6))
     with pytest.raises(measure.MeasureError, match="outside the tuning range"):
-        bench.trim("h", "n", "f", 6)
+        bench.whole.trim("h", "n", "f", 6)
 
 
 def test_trim_follows_a_falling_law(monkeypatch, bench):
     master(monkeypatch, bench, lambda vtune: 1.02e6 - 0.8e6 * (vtune - 0.6))
-    vtune, frequency = bench.trim("h", "n", "f", 6)
+    vtune, frequency = bench.whole.trim("h", "n", "f", 6)
     assert vtune == pytest.approx(0.625, abs=2e-3)
