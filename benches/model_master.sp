@@ -1,0 +1,71 @@
+Model fit: master oscillator at a held VTUNE and code, its frequency and amplitude
+
+.include $ROOT/circuits/integrator.sp
+
+.param vtune_hold=0.6 code0=0 code1=0 code2=0 code3=1
+
+* supply ramp, the operating point before the transient takes the dc values
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+iref vdd iref dc 10u pwl(0 0 1u 10u)
+vtune_source tune_source 0 dc {vtune_hold} pwl(0 0 1u {vtune_hold})
+rtune tune_source vtune 10k
+xbias iref vtune ibias vpc vnc nref vcm vmid vdd 0 tune_bias
+xw1 ibias 0 cparasitic c=50f
+xw2 vpc 0 cparasitic c=50f
+xw3 nref 0 cparasitic c=50f
+
+* enable follows the supply
+renable vdd en 10k
+xwe en 0 cparasitic c=20f
+
+* bank code
+rb0 b0 bs0 1k
+rb1 b1 bs1 1k
+rb2 b2 bs2 1k
+rb3 b3 bs3 1k
+vcode0 bs0 0 dc {code0*vdd} pwl(0 0 1u {code0*vdd})
+vcode1 bs1 0 dc {code1*vdd} pwl(0 0 1u {code1*vdd})
+vcode2 bs2 0 dc {code2*vdd} pwl(0 0 1u {code2*vdd})
+vcode3 bs3 0 dc {code3*vdd} pwl(0 0 1u {code3*vdd})
+
+* core, its slave integrator on VCM and loaded by a next integrator
+xcore vcm vcm s1p s1n cmc1 osc b0 b1 b2 b3 en ibias vpc vnc vcm nref vdd 0 core
+xnext s1p s1n l1p l1n b0 b1 b2 b3 lcmc ibias vpc vnc vcm vdd 0 integrator
+
+* comparator output load, the divider and search inputs
+xloadn oscb osc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xloadp oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+.control
+set num_threads=1
+save xcore.x1p xcore.x1n vcm vtune
+
+* Prove the operating point at the dc supply
+op
+echo "progress: operating point done"
+let vtune_op = v(vtune)
+let vcm_op = v(vcm)
+print vtune_op vcm_op
+
+* Start from a plain operating point at zero supply
+tran 5n 24u 0 5n
+echo "progress: transient done"
+let vd = v(xcore.x1p) - v(xcore.x1n)
+
+* Amplitude and frequency over the last 8 us
+meas tran vd_max max vd from=16u to=24u
+meas tran vd_min min vd from=16u to=24u
+let master_amplitude_mvpp = (vd_max - vd_min) * 1e3
+print master_amplitude_mvpp
+meas tran early_max max vd from=16u to=20u
+meas tran early_min min vd from=16u to=20u
+meas tran late_max max vd from=20u to=24u
+meas tran late_min min vd from=20u to=24u
+let master_drift_pct = 100 * ((late_max - late_min) / (early_max - early_min) - 1)
+print master_drift_pct
+meas tran t_first when vd=0 rise=1 td=16u
+meas tran t_last when vd=0 rise=6 td=16u
+let master_hz = 5 / (t_last - t_first)
+print master_hz
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Model of the filter's errors and noise"""
