@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step model-records
 
 all: rtl
 
@@ -48,6 +48,12 @@ crossings: python rtl layout-reduced
 LOCK ?= 1
 temperature-step: python rtl layout-reduced
 	$(PYTHON) crossings/temperature_step.py $(if $(filter 0,$(LOCK)),--no-lock)
+
+# Fit the model at one corner with bench model, then write its long records into doc/model.md, outside CI
+MODEL_RUN = build/model/$(CORNER)
+model-records: python rtl layout-reduced
+	$(SIGNOFF) sim signoff/lpf.toml model --corner $(CORNER) --out $(MODEL_RUN)
+	$(PYTHON) -m model.records $(MODEL_RUN)/spec/model/$(CORNER)
 
 # Run the unit tests of the measurements and the model
 unit: python

@@ -17,6 +17,9 @@ MASTER = "benches/model_master.sp"
 BLOCK_OUTPUTS = ("blocks_ac.txt", "blocks_dc.txt", *fit.NOISE_FILES.values())
 UNTUNED_CODE = 8
 TARGET = 1e6
+
+# Hold the damping scales of the design here, not read from circuits/slave.sp, so that the model
+# keeps the design's Q when a scale in the circuit is wrong
 SCALES = {"scale1": 1.771, "scale2": 0.773}
 DEVICES = ("resistor_ohm", "pair_gm_us", "pair_id_ua", "tail_gm_us", "tail_id_ua")
 

@@ -1,0 +1,49 @@
+# Model of the filter
+
+The package `model/` is a small-signal model of the slave and the master in numpy and scipy. Bench `model` fits its parameters from block decks at each corner and holds its cutoff to the transistors' trimmed slave within 2 % (row `model_agreement`). The long records below run the model alone, since they are too long for CI on transistors.
+
+## Design of the model
+
+Every quantity is floating-equivalent and differential. A cell's Gm is its differential output current over its differential input, a floating capacitor counts whole and a grounded one counts half a side.
+
+The slave has four nodes, each the output of one integrator. Node 1 is the first integrator's output and node 1 of the low-Q section, node 2 that section's node 2, node 3 the middle integrator's output and node 1 of the high-Q section, node 4 the output. With Y the admittance of each node and Gm(s) = Gm / (1 + s / wp), the node equations are these.
+
+| Node | Equation |
+|---|---|
+| 1 | (Y1 + d1 Gm) V1 + Gm V2 = Gm Vin |
+| 2 | Y2 V2 = Gm V1 |
+| 3 | (Y3 + d2 Gm) V3 + Gm V4 = Gm V2 |
+| 4 | Y4 V4 = Gm V3 |
+
+With ideal cells this is a fourth-order Butterworth at Gm / (2 pi C) when d1 is 1.848 (Q 0.5412) and d2 is 0.765 (Q 1.3066). The circuit draws the damping cells at scales 1.771 and 0.773, and the model takes their simulated Gm ratio.
+
+Each Y holds the integrator's own admittance, the outputs and inputs of the other cells on the node, and the 20 fF of wire a side on each section's node 1. The output node loses the 0.5 pF that `cload` takes from its floor and gains the 0.5 pF load of the small-signal deck. The integrator's admittance is G + sC plus the bank. Each bank bit of u units is, a side, u unit capacitors in series with its switch, on at R_on / u, or off at u (G_off + s C_off). An off switch whose bottom plate settles on VSS conducts its leakage over kT/q, so in series with its capacitor it is a loss above G_off / (2 pi C_unit). At ff_hot this made the slave slow while the master, whose amplitude loop cancels the loss, still tuned to 1 MHz.
+
+The master is two integrators at Gm / (2 pi C). Its nodes lose 120 fF a side of floor and carry the other integrator's inputs and the limiter and comparator load. The amplitude loop cancels each node's loss, so the master runs at Gm_A / (2 pi C), where Gm_A is the describing-function Gm of the unit cell's large-signal curve at the master's amplitude. Calibration scales every Gm until the master runs at 1 MHz.
+
+The output noise adds each cell's output noise current, white plus flicker as fitted from the cell's `.noise`, through the slave's transfer from its node to the output, and the source resistors' thermal noise through the filter. With white cell noise of 4kT gamma Gm and Gm proportional to C at a fixed cutoff, the integrated noise goes as kT/C.
+
+## Bench model
+
+The bench runs these decks at each corner, in one thread, from the corner's header and netlist.
+
+| Step | Deck | What it gives |
+|---|---|---|
+| 1 | `benches/model_master.sp` at VTUNE = VDD/2 and code 8 | The untuned master's frequency and amplitude |
+| 2 | `benches/model_blocks.sp` at the same point | The model at the untuned point, and from it the searched code |
+| 3 | `benches/tuned_held.sp`, through `lpf.whole.trim` | The VTUNE that puts the transistors' master at 1 MHz within 0.2 % |
+| 4 | `benches/tuned_small.sp` | The transistors' slave cutoff, DC gain and noise |
+| 5 | `benches/model_blocks.sp` at the trimmed VTUNE and the searched code | The model's parameters |
+
+The block deck simulates the unit cell and the cells at both damping scales open and into a noiseless 100 ohm load, for Gm, output and input admittance and output noise, the unit cell's large-signal curve, the integrator's admittance at the searched code and at codes 0 and 15, one bank switch on and off, the unit and floor capacitors, and the degeneration resistor.
+
+The searched code follows `rtl/cap_search.sv`. It sets bit 3 first and keeps a bit when both CLK edges over eight master periods count 65 or less. The model scales the untuned master's frequency at code 8 to every code by the master's capacitance, and keeps a bit while the mean count, 64 MHz over the frequency, is 65.5 or less, the point at which the clock's phase makes either count as likely.
+
+The bench compares the model with the transistors at the master frequency that the trim reached, so `model.cutoff_error_pct` holds no trim error. `model.model_cutoff_hz` is the model's cutoff with the master at exactly 1 MHz. Every figure named `model_` comes from the model, and `slave_` and `master_` figures come from the transistors. The damping scales of the design stand in `benches/model.py`, so the model keeps the design's Q when a scale in the circuit is wrong.
+
+## Results of bench model
+
+## Long records
+
+<!-- records start -->
+<!-- records end -->
