@@ -90,6 +90,12 @@ class Parameters:
     master_gm_scale: float = 1.0
     master_c_scale: float = 1.0
 
+    def __post_init__(self):
+        counts = {"gm_scale": len(TRANSFERS), "damping_scale": 2, "c_scale": INTEGRATORS}
+        for name, count in counts.items():
+            if len(getattr(self, name)) != count:
+                raise ModelError(f"{name} holds {len(getattr(self, name))} values, not {count}")
+
     def transconductance(self, frequency):
         """Unit cell's Gm with one pole for its excess phase."""
         return self.gm / (1 + 1j * np.asarray(frequency, dtype=float) / self.gm_pole_hz)

@@ -176,6 +176,14 @@ def thd(parameters, voltage, current):
     return rows
 
 
+def hertz(frequency):
+    """A frequency in Hz, kHz or MHz."""
+    for unit, size in (("MHz", 1e6), ("kHz", 1e3)):
+        if frequency >= size:
+            return f"{frequency / size:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
 def replace_section(text, section):
     """Put the records between their markers, refusing a document without them."""
     pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
@@ -232,7 +240,7 @@ def write(parameters, extra, run, document=DOCUMENT, draws=DRAWS):
               "The model adds each cell's output noise current, fitted as white and flicker parts from the cell's "
               "`.noise`, through the slave's transfer to the output, and the source resistors' thermal noise.", "",
               "| Frequency | Density |", "|---|---|"]
-    lines += [f"| {frequency:g} Hz | {value * 1e9:.1f} nV/sqrt(Hz) |" for frequency, value in zip(NOISE_POINTS_HZ, density)]
+    lines += [f"| {hertz(frequency)} | {value * 1e9:.1f} nV/sqrt(Hz) |" for frequency, value in zip(NOISE_POINTS_HZ, density)]
     lines += ["", f"Integrated from 10 Hz to 1 MHz, the model gives {equations.integrated_noise(calibrated) * 1e6:.1f} uVrms.", ""]
     text = replace_section(Path(document).read_text(), "\n".join(lines))
     Path(document).write_text(text)
