@@ -49,7 +49,7 @@ def master(header, netlist, folder, vtune, code):
     whole.check_hold(spice.need(figures, "vtune_op")[0], vtune, "master_untuned")
     frequency, amplitude, drift = spice.need(figures, "master_hz", "master_amplitude_mvpp", "master_drift_pct")
     if abs(drift) > 2:
-        raise measure.MeasureError(f"the untuned master's amplitude drifts by {drift:.2f} % over its last 8 us")
+        raise measure.MeasureError(f"the untuned master's amplitude drifts by {drift:.2f} % over its last 12 us")
     return frequency, amplitude
 
 

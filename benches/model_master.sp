@@ -48,23 +48,23 @@ let vcm_op = v(vcm)
 print vtune_op vcm_op
 
 * Start from a plain operating point at zero supply
-tran 5n 24u 0 5n
+tran 5n 30u 0 5n
 echo "progress: transient done"
 let vd = v(xcore.x1p) - v(xcore.x1n)
 
-* Amplitude and frequency over the last 8 us
-meas tran vd_max max vd from=16u to=24u
-meas tran vd_min min vd from=16u to=24u
+* Amplitude and frequency over the last 12 us, which holds five periods down to 0.45 MHz
+meas tran vd_max max vd from=18u to=30u
+meas tran vd_min min vd from=18u to=30u
 let master_amplitude_mvpp = (vd_max - vd_min) * 1e3
 print master_amplitude_mvpp
-meas tran early_max max vd from=16u to=20u
-meas tran early_min min vd from=16u to=20u
-meas tran late_max max vd from=20u to=24u
-meas tran late_min min vd from=20u to=24u
+meas tran early_max max vd from=18u to=24u
+meas tran early_min min vd from=18u to=24u
+meas tran late_max max vd from=24u to=30u
+meas tran late_min min vd from=24u to=30u
 let master_drift_pct = 100 * ((late_max - late_min) / (early_max - early_min) - 1)
 print master_drift_pct
-meas tran t_first when vd=0 rise=1 td=16u
-meas tran t_last when vd=0 rise=6 td=16u
+meas tran t_first when vd=0 rise=1 td=18u
+meas tran t_last when vd=0 rise=6 td=18u
 let master_hz = 5 / (t_last - t_first)
 print master_hz
 .endc
