@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 # Drop this script's folder from the import path, since the script's own name hides the model package
@@ -22,6 +23,7 @@ TARGET = 1e6
 # keeps the design's Q when a scale in the circuit is wrong
 SCALES = {"scale1": 1.771, "scale2": 0.773}
 DEVICES = ("resistor_ohm", "pair_gm_us", "pair_id_ua", "tail_gm_us", "tail_id_ua")
+NODES = ("node1_cm_mv", "node2_cm_mv", "node3_cm_mv", "node4_cm_mv")
 
 
 def code_parameters(code):
@@ -36,21 +38,25 @@ def blocks(header, netlist, folder, vtune, code, name):
     figures = spice.run_solved(deck, minutes=10)
     whole.check_hold(spice.need(figures, "vtune_op")[0], vtune, name)
     parameters, checks = fit.blocks(folder, code, float(os.environ.get("SIGNOFF_TEMP", "27")))
+
+    # Take each slave node's common mode from its replica, since the cells' Gm falls with it at the hot corners
+    parameters = replace(parameters, node_cm=[value / 1e3 for value in spice.need(figures, *NODES)])
     voltage, current = fit.large_signal(folder / "blocks_dc.txt")
     devices = dict(zip(DEVICES, spice.need(figures, *DEVICES)))
     return parameters, checks | devices, (voltage, current)
 
 
 def master(header, netlist, folder, vtune, code):
-    """Run the master alone at a held VTUNE and code; return its frequency and amplitude."""
+    """Run the master alone at a held VTUNE and code; return its frequency, amplitude and nodes' common mode."""
     deck = spice.deck(MASTER, "master_untuned", folder, header, netlist,
                       {"vtune_hold": f"{vtune:.6f}"} | code_parameters(code))
     figures = spice.run_solved(spice.schematic_start(deck, netlist), minutes=15)
     whole.check_hold(spice.need(figures, "vtune_op")[0], vtune, "master_untuned")
-    frequency, amplitude, drift = spice.need(figures, "master_hz", "master_amplitude_mvpp", "master_drift_pct")
+    frequency, amplitude, drift, *common_mode = spice.need(
+        figures, "master_hz", "master_amplitude_mvpp", "master_drift_pct", "master_cm1_mv", "master_cm2_mv")
     if abs(drift) > 2:
         raise measure.MeasureError(f"the untuned master's amplitude drifts by {drift:.2f} % over its last 12 us")
-    return frequency, amplitude
+    return frequency, amplitude, [value / 1e3 for value in common_mode]
 
 
 def main():
@@ -61,14 +67,14 @@ def main():
     try:
         # Simulate the untuned master, VTUNE at VMID as the pump presets it during the search
         vmid = 0.5 * spice.supply()
-        untuned_hz, amplitude_mvpp = master(header, netlist, folder, vmid, UNTUNED_CODE)
+        untuned_hz, amplitude_mvpp, master_cm = master(header, netlist, folder, vmid, UNTUNED_CODE)
         print(f"model: untuned master {untuned_hz / 1e3:.2f} kHz, {amplitude_mvpp:.1f} mVpp at code {UNTUNED_CODE}",
               file=sys.stderr, flush=True)
 
         # Pick the code as the search logic would, from the model's master fitted to the untuned one.
         # The model scales the simulated frequency at code 8 by each code's master capacitance.
         untuned, _, curve = blocks(header, netlist, folder, vmid, UNTUNED_CODE, "blocks_untuned")
-        untuned = fit.with_master(untuned, amplitude_mvpp / 2e3, *curve, untuned_hz)
+        untuned = fit.with_master(untuned, amplitude_mvpp / 2e3, *curve, untuned_hz, master_cm)
         code = equations.search(lambda trial: equations.master_frequency(untuned, trial))
         print(f"model: searched code {code}", file=sys.stderr, flush=True)
 
@@ -78,7 +84,7 @@ def main():
 
         # Fit the model at the trimmed VTUNE and code, its limiter load to the trimmed master
         parameters, checks, curve = blocks(header, netlist, folder, vtune, code, "blocks")
-        parameters = fit.with_master(parameters, amplitude_mvpp / 2e3, *curve, trimmed_hz)
+        parameters = fit.with_master(parameters, amplitude_mvpp / 2e3, *curve, trimmed_hz, master_cm)
 
         # Compare at the master frequency the trim reached, and predict the cutoff at 1 MHz
         at_trim = equations.cutoff(parameters)
@@ -96,6 +102,12 @@ def main():
             "model_bank_code0_error_pct": checks["bank_code0_error_pct"],
             "model_bank_code15_error_pct": checks["bank_code15_error_pct"],
             "model_off_switch_bit3_us": 8 * parameters.bank.g_off * 1e6,
+            "model_gm_at_20mv_pct": checks["gm_at_20mv_pct"],
+            "model_gm_at_40mv_pct": checks["gm_at_40mv_pct"],
+            "model_node1_cm_mv": parameters.node_cm[0] * 1e3,
+            "model_node4_cm_mv": parameters.node_cm[3] * 1e3,
+            "master_cm1_mv": master_cm[0] * 1e3,
+            "master_cm2_mv": master_cm[1] * 1e3,
             "model_compression": parameters.compression,
             "model_limiter_load_ff": parameters.c_limiter * 1e15,
             "model_untuned_limiter_load_ff": untuned.c_limiter * 1e15,

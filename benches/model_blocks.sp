@@ -53,6 +53,36 @@ xl2 lp2 ln2 l2p l2n lc2 ibias vpc vnc vdd 0 gm_cell scale={scale2}
 xl2f l2p l2n vcm lc2 ibias vdd 0 gm_cmfb
 gl2 l2p l2n l2p l2n 0.01
 
+* shorted unit cells with their inputs 20 and 40 mV above VCM, for Gm against the input common mode
+vshift20 cm20 vcm 0.02
+vshift40 cm40 vcm 0.04
+vlp20 lp20 cm20 dc 0 ac 0.5
+vln20 ln20 cm20 dc 0 ac -0.5
+xl20 lp20 ln20 l20p l20n lc20 ibias vpc vnc vdd 0 gm_cell scale=1
+xl20f l20p l20n vcm lc20 ibias vdd 0 gm_cmfb
+gl20 l20p l20n l20p l20n 0.01
+vlp40 lp40 cm40 dc 0 ac 0.5
+vln40 ln40 cm40 dc 0 ac -0.5
+xl40 lp40 ln40 l40p l40n lc40 ibias vpc vnc vdd 0 gm_cell scale=1
+xl40f l40p l40n vcm lc40 ibias vdd 0 gm_cmfb
+gl40 l40p l40n l40p l40n 0.01
+
+* replicas of the four slave nodes with their cells, inputs on VCM, for each node's common mode
+xn1 vcm vcm n1p n1n b0 b1 b2 b3 n1c ibias vpc vnc vcm vdd 0 integrator
+xn1d n1n n1p n1p n1n n1c ibias vpc vnc vdd 0 gm_cell scale={scale1}
+xn1k vcm vcm n1p n1n n1c ibias vpc vnc vdd 0 gm_cell scale=1
+xn1w1 n1p 0 cparasitic c=20f
+xn1w2 n1n 0 cparasitic c=20f
+xn2 vcm vcm n2p n2n b0 b1 b2 b3 n2c ibias vpc vnc vcm vdd 0 integrator
+xn3 vcm vcm n3p n3n b0 b1 b2 b3 n3c ibias vpc vnc vcm vdd 0 integrator
+xn3d n3n n3p n3p n3n n3c ibias vpc vnc vdd 0 gm_cell scale={scale2}
+xn3k vcm vcm n3p n3n n3c ibias vpc vnc vdd 0 gm_cell scale=1
+xn3w1 n3p 0 cparasitic c=20f
+xn3w2 n3n 0 cparasitic c=20f
+xn4 vcm vcm n4p n4n b0 b1 b2 b3 n4c ibias vpc vnc vcm vdd 0 integrator cload=0.5p
+cn4p n4p 0 0.5p
+cn4n n4n 0 0.5p
+
 * unit cell for the DC sweep, its inputs driven apart around VCM
 vsweep sweep_p vcm dc 0
 esweep sweep_n vcm sweep_p vcm -1
@@ -103,6 +133,11 @@ let pair_id_ua = 1e6 * abs(@n.xou.xm1.nsg13_lv_nmos[ids])
 let tail_gm_us = 1e6 * @n.xou.xm3.nsg13_lv_nmos[gm]
 let tail_id_ua = 1e6 * abs(@n.xou.xm3.nsg13_lv_nmos[ids])
 print vtune_op vcm_op out_cm_mv resistor_ohm pair_gm_us pair_id_ua tail_gm_us tail_id_ua
+let node1_cm_mv = 1e3 * ((v(n1p) + v(n1n)) / 2 - v(vcm))
+let node2_cm_mv = 1e3 * ((v(n2p) + v(n2n)) / 2 - v(vcm))
+let node3_cm_mv = 1e3 * ((v(n3p) + v(n3n)) / 2 - v(vcm))
+let node4_cm_mv = 1e3 * ((v(n4p) + v(n4n)) / 2 - v(vcm))
+print node1_cm_mv node2_cm_mv node3_cm_mv node4_cm_mv
 
 * Admittances and gains from 1 kHz to 10 MHz, as real and imaginary parts
 ac dec 20 1k 10meg
@@ -111,6 +146,8 @@ let aou = v(oup) - v(oun)
 let ao1 = v(o1p) - v(o1n)
 let ao2 = v(o2p) - v(o2n)
 let alu = v(lup) - v(lun)
+let al20 = v(l20p) - v(l20n)
+let al40 = v(l40p) - v(l40n)
 let al1 = v(l1p) - v(l1n)
 let al2 = v(l2p) - v(l2n)
 let yiu = -i(vipu)
@@ -125,7 +162,7 @@ let ycu = -i(vcu)
 let ycf = -i(vcf)
 let yco = -i(vco)
 let ycm2 = -i(vcm2)
-wrdata blocks_ac.txt real(aou) imag(aou) real(ao1) imag(ao1) real(ao2) imag(ao2) real(alu) imag(alu) real(al1) imag(al1) real(al2) imag(al2) real(yiu) imag(yiu) real(yi1) imag(yi1) real(yi2) imag(yi2) real(yis) imag(yis) real(yiz) imag(yiz) real(yif) imag(yif) real(yson) imag(yson) real(ysoff) imag(ysoff) real(ycu) imag(ycu) real(ycf) imag(ycf) real(yco) imag(yco) real(ycm2) imag(ycm2)
+wrdata blocks_ac.txt real(aou) imag(aou) real(ao1) imag(ao1) real(ao2) imag(ao2) real(alu) imag(alu) real(al1) imag(al1) real(al2) imag(al2) real(yiu) imag(yiu) real(yi1) imag(yi1) real(yi2) imag(yi2) real(yis) imag(yis) real(yiz) imag(yiz) real(yif) imag(yif) real(yson) imag(yson) real(ysoff) imag(ysoff) real(ycu) imag(ycu) real(ycf) imag(ycf) real(yco) imag(yco) real(ycm2) imag(ycm2) real(al20) imag(al20) real(al40) imag(al40)
 
 * Output noise of each shorted cell across its noiseless load
 noise v(lup,lun) vlpu dec 20 10 1meg

@@ -38,7 +38,7 @@ xloadp oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .control
 set num_threads=1
-save xcore.x1p xcore.x1n vcm vtune
+save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm vtune
 
 * Prove the operating point at the dc supply
 op
@@ -67,5 +67,14 @@ meas tran t_first when vd=0 rise=1 td=18u
 meas tran t_last when vd=0 rise=6 td=18u
 let master_hz = 5 / (t_last - t_first)
 print master_hz
+
+* Common mode of both master nodes over the last 6 us, which sets its cells' Gm
+let cm1 = (v(xcore.x1p) + v(xcore.x1n)) / 2 - v(vcm)
+let cm2 = (v(xcore.x2p) + v(xcore.x2n)) / 2 - v(vcm)
+meas tran cm1_v avg cm1 from=24u to=30u
+meas tran cm2_v avg cm2 from=24u to=30u
+let master_cm1_mv = cm1_v * 1e3
+let master_cm2_mv = cm2_v * 1e3
+print master_cm1_mv master_cm2_mv
 .endc
 .end

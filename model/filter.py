@@ -16,6 +16,9 @@ BITS = 4
 INTEGRATORS = 4
 TRANSFERS = ("input", "feedback_low", "integrator_low", "middle", "feedback_high", "integrator_high")
 
+# Node whose voltage each transfer cell takes, None for the filter's input on VCM
+TRANSFER_INPUTS = (None, 1, 0, 1, 3, 2)
+
 
 class ModelError(ValueError):
     """A model input or result that has no answer."""
@@ -89,9 +92,14 @@ class Parameters:
     c_scale: list = field(default_factory=lambda: [1.0] * INTEGRATORS)
     master_gm_scale: float = 1.0
     master_c_scale: float = 1.0
+    cm_slope: float = 0.0
+    cm_curve: float = 0.0
+    node_cm: list = field(default_factory=lambda: [0.0] * INTEGRATORS)
+    master_cm: list = field(default_factory=lambda: [0.0, 0.0])
 
     def __post_init__(self):
-        counts = {"gm_scale": len(TRANSFERS), "damping_scale": 2, "c_scale": INTEGRATORS}
+        counts = {"gm_scale": len(TRANSFERS), "damping_scale": 2, "c_scale": INTEGRATORS, "node_cm": INTEGRATORS,
+                  "master_cm": 2}
         for name, count in counts.items():
             if len(getattr(self, name)) != count:
                 raise ModelError(f"{name} holds {len(getattr(self, name))} values, not {count}")
@@ -99,6 +107,10 @@ class Parameters:
     def transconductance(self, frequency):
         """Unit cell's Gm with one pole for its excess phase."""
         return self.gm / (1 + 1j * np.asarray(frequency, dtype=float) / self.gm_pole_hz)
+
+    def common_mode(self, offset):
+        """A cell's Gm over its Gm with its inputs on VCM, for inputs offset volts above VCM."""
+        return 1 + self.cm_slope * offset + self.cm_curve * offset ** 2
 
     def integrator(self, frequency, code=None):
         """Floating-equivalent admittance of one integrator's output: its cell, fixed capacitors and bank."""
@@ -129,14 +141,16 @@ def node_admittances(p, frequency):
     own = [p.g_fixed + (p.integrator(f) - p.g_fixed) * scale for scale in p.c_scale]
 
     # Node 1: damping cell across the node, feedback cell's output, the damping and integrator inputs
-    y1 = own[0] + p.low_q.gm_ratio * p.damping_scale[0] * gm + cell_load(p.low_q, f, inputs=1) + cell_load(p.unit, f, inputs=1)
+    damping = [p.low_q.gm_ratio * p.damping_scale[0] * p.common_mode(p.node_cm[0]) * gm,
+               p.high_q.gm_ratio * p.damping_scale[1] * p.common_mode(p.node_cm[2]) * gm]
+    y1 = own[0] + damping[0] + cell_load(p.low_q, f, inputs=1) + cell_load(p.unit, f, inputs=1)
     y1 = y1 + s * p.c_wire / 2
 
     # Node 2: the feedback cell's and the middle integrator's inputs
     y2 = own[1] + cell_load(p.unit, f, output=False, inputs=2)
 
     # Node 3: as node 1 with the high-Q damping
-    y3 = own[2] + p.high_q.gm_ratio * p.damping_scale[1] * gm + cell_load(p.high_q, f, inputs=1) + cell_load(p.unit, f, inputs=1)
+    y3 = own[2] + damping[1] + cell_load(p.high_q, f, inputs=1) + cell_load(p.unit, f, inputs=1)
     y3 = y3 + s * p.c_wire / 2
 
     # Node 4: floor less the cut for the load, the load itself and the feedback cell's input
@@ -147,7 +161,8 @@ def node_admittances(p, frequency):
 def matrix(p, frequency):
     """Nodal matrix of the slave at one frequency, its right-hand side for 1 V differential input."""
     gm = p.transconductance(frequency)
-    g = dict(zip(TRANSFERS, (gm * scale for scale in p.gm_scale)))
+    offsets = [0.0 if node is None else p.node_cm[node] for node in TRANSFER_INPUTS]
+    g = {name: gm * scale * p.common_mode(offset) for name, scale, offset in zip(TRANSFERS, p.gm_scale, offsets)}
     y1, y2, y3, y4 = node_admittances(p, frequency)
 
     # Put each node's current balance in a row, the feedback cells' crossed inputs as a plus sign
@@ -231,6 +246,11 @@ def master_capacitance(p, frequency, code=None):
     return y.imag / (2 * np.pi * frequency) * p.master_c_scale + p.c_limiter
 
 
+def master_common_mode(p):
+    """Gm factor of the master's two cells, each taking the other node's common mode."""
+    return np.sqrt(p.common_mode(p.master_cm[0]) * p.common_mode(p.master_cm[1]))
+
+
 def master_frequency(p, code=None, iterations=4):
     """Master frequency Gm/(2 pi C), Gm taken at the master's amplitude.
 
@@ -239,7 +259,7 @@ def master_frequency(p, code=None, iterations=4):
     """
     frequency = 1e6
     for _ in range(iterations):
-        gm = abs(p.transconductance(frequency)) * p.compression * p.master_gm_scale
+        gm = abs(p.transconductance(frequency)) * p.compression * p.master_gm_scale * master_common_mode(p)
         c = master_capacitance(p, frequency, code)
         loss = p.integrator(frequency, code).real
         frequency = gm / (2 * np.pi * c) * np.sqrt(max(1 - (loss / gm) ** 2, 0.0))
@@ -251,7 +271,7 @@ def fit_limiter(p, frequency, code=None):
     if not frequency > 0:
         raise ModelError("the master's simulated frequency is not a positive number")
     bare = replace(p, c_limiter=0.0)
-    gm = abs(p.transconductance(frequency)) * p.compression * p.master_gm_scale
+    gm = abs(p.transconductance(frequency)) * p.compression * p.master_gm_scale * master_common_mode(p)
     loss = p.integrator(frequency, code).real
     needed = gm / (2 * np.pi * frequency) * np.sqrt(max(1 - (loss / gm) ** 2, 0.0))
     return needed - master_capacitance(bare, frequency, code)

@@ -10,12 +10,13 @@ from model.filter import Bank, Cell, ModelError, Parameters, describing_compress
 
 # Vectors of the block deck's ac file, each as a real and an imaginary column
 AC_VECTORS = ("aou", "ao1", "ao2", "alu", "al1", "al2", "yiu", "yi1", "yi2", "yis", "yiz", "yif",
-              "yson", "ysoff", "ycu", "ycf", "yco", "ycm2")
+              "yson", "ysoff", "ycu", "ycf", "yco", "ycm2", "al20", "al40")
 NOISE_FILES = {"unit": "noise_unit.txt", "low_q": "noise_scale1.txt", "high_q": "noise_scale2.txt"}
 CELLS = {"unit": ("aou", "alu", "yiu"), "low_q": ("ao1", "al1", "yi1"), "high_q": ("ao2", "al2", "yi2")}
 LOAD_CONDUCTANCE = 0.01
 LOW_HZ = 1e3
 FIT_HZ = 1e6
+COMMON_MODE_STEPS = (0.02, 0.04)
 
 
 def read_pairs(path, count):
@@ -115,6 +116,16 @@ def blocks(folder, code, temperature_c):
         ratio = float(at(frequency, gms[kind], LOW_HZ).real) / unit_gm
         cells[kind] = replace(cells[kind], gm_ratio=ratio)
 
+    # Fit Gm against the input common mode as a parabola through 0, 20 and 40 mV
+    unit_output = gms["unit"] / vectors["aou"]
+    ratios = []
+    for name in ("al20", "al40"):
+        shifted = vectors[name] * (LOAD_CONDUCTANCE + unit_output)
+        ratios.append(float(at(frequency, shifted, LOW_HZ).real) / unit_gm - 1)
+    (low, high), (first, second) = COMMON_MODE_STEPS, ratios
+    cm_curve = (second / high - first / low) / (high - low)
+    cm_slope = first / low - cm_curve * low
+
     # Bank switch and unit capacitor
     r_on = 1 / float(at(frequency, vectors["yson"], LOW_HZ).real)
     g_off = float(at(frequency, vectors["ysoff"], LOW_HZ).real)
@@ -129,11 +140,13 @@ def blocks(folder, code, temperature_c):
         c_fixed=capacitance(frequency, fixed), code=code,
         c_output_cut=capacitance(frequency, vectors["ycf"]) - capacitance(frequency, vectors["yco"]),
         c_master_cut=capacitance(frequency, vectors["ycf"]) - capacitance(frequency, vectors["ycm2"]),
-        temperature=temperature_c + 273.15)
+        temperature=temperature_c + 273.15, cm_slope=cm_slope, cm_curve=cm_curve)
     checks = {
         "integrator_c_pf": capacitance(frequency, vectors["yis"]) * 1e12,
         "bank_code0_error_pct": bank_error(parameters, frequency, vectors["yiz"], 0),
         "bank_code15_error_pct": bank_error(parameters, frequency, vectors["yif"], 15),
+        "gm_at_20mv_pct": ratios[0] * 100,
+        "gm_at_40mv_pct": ratios[1] * 100,
     }
     return parameters, checks
 
@@ -144,9 +157,10 @@ def bank_error(parameters, frequency, simulated, code):
     return (model / capacitance(frequency, simulated) - 1) * 100
 
 
-def with_master(parameters, amplitude, voltage, current, frequency):
-    """Add the master's compression at its amplitude and fit its limiter load to its frequency."""
-    compressed = replace(parameters, compression=describing_compression(amplitude, voltage, current))
+def with_master(parameters, amplitude, voltage, current, frequency, common_mode):
+    """Add the master's compression at its amplitude and its nodes' common mode, and fit its limiter load to its frequency."""
+    compressed = replace(parameters, compression=describing_compression(amplitude, voltage, current),
+                         master_cm=list(common_mode))
     return replace(compressed, c_limiter=fit_limiter(compressed, frequency))
 
 

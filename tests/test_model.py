@@ -101,6 +101,19 @@ def test_describing_function_of_a_cubic():
         equations.describing_compression(0.5, voltage, current)
 
 
+def test_common_mode_lowers_the_cells_it_feeds():
+    # A slave whose nodes sit where Gm is 2 % low runs 2 % slow, and its master, 2 % low, calibrates it back
+    p = replace(ideal(), cm_slope=-1.0, node_cm=[0.02] * 4, master_cm=[0.02, 0.02])
+    assert replace(p, node_cm=[0.0] * 4).common_mode(0.02) == pytest.approx(0.98)
+    assert equations.cutoff(replace(p, master_cm=[0.0, 0.0])) == pytest.approx(0.98e6, rel=2e-3)
+    assert equations.master_frequency(p) == pytest.approx(0.98e6, rel=1e-6)
+    assert equations.cutoff(equations.calibrated(p, 1e6)) == pytest.approx(1e6, rel=2e-3)
+
+    # Only the node that a cell takes counts, so a high output node alone leaves the input cell alone
+    output_only = replace(p, node_cm=[0.0, 0.0, 0.0, 0.05])
+    assert equations.cutoff(output_only) != pytest.approx(equations.cutoff(replace(p, node_cm=[0.0] * 4)), rel=1e-4)
+
+
 def test_master_follows_gm_over_c_and_calibration_hits_the_target():
     p = ideal()
     assert equations.master_frequency(p) == pytest.approx(1e6, rel=1e-6)
@@ -152,6 +165,8 @@ def synthetic(folder, gm=50e-6, go=0.1e-6, co=50e-15, ci=20e-15):
     vectors["ycf"] = s * 1.5e-12
     vectors["yco"] = s * 1.0e-12
     vectors["ycm2"] = s * 1.38e-12
+    vectors["al20"] = 0.99 * gm / (fit.LOAD_CONDUCTANCE + output)
+    vectors["al40"] = 0.97 * gm / (fit.LOAD_CONDUCTANCE + output)
     write_ac(folder / "blocks_ac.txt", frequency, vectors)
     noise_frequency = np.geomspace(10, 1e6, 101)
     for kind, name in fit.NOISE_FILES.items():
@@ -177,6 +192,10 @@ def test_fit_recovers_known_blocks(tmp_path):
     assert p.c_master_cut == pytest.approx(0.12e-12, rel=1e-9)
     assert p.unit.noise_white == pytest.approx(4e-24, rel=1e-3)
     assert p.unit.noise_flicker == pytest.approx(2e-19, rel=1e-3)
+    assert p.common_mode(0.0) == 1.0
+    assert p.common_mode(0.02) == pytest.approx(0.99, rel=1e-9)
+    assert p.common_mode(0.04) == pytest.approx(0.97, rel=1e-9)
+    assert p.common_mode(-0.02) == pytest.approx(1 + 0.25 * 0.02 - 12.5 * 0.02 ** 2, rel=1e-9)
     assert abs(checks["bank_code0_error_pct"]) < 1e-6
     assert abs(checks["bank_code15_error_pct"]) < 1e-6
 
