@@ -200,7 +200,7 @@ def write(parameters, extra, run, document=DOCUMENT, draws=DRAWS):
     calibrated = equations.calibrated(parameters, 1e6)
     corner = extra.get("corner", "unknown")
     lines = [f"Every figure in this section comes from the model, fitted by bench `model` at {corner} in run "
-             f"`{run}`, and was written by `make model-records`. The searched code is {parameters.code} and the "
+             f"`{run}`, and was written by `model/records.py`, which `make model-records` runs. The searched code is {parameters.code} and the "
              f"trimmed VTUNE {extra['vtune']:.4f} V.", ""]
 
     # Cutoff with mismatch
