@@ -127,7 +127,7 @@ def cell_load(cell, frequency, output=True, inputs=0):
 
 
 def node_admittances(p, frequency):
-    """Admittance of each slave node to ground, without the cells that drive it from other nodes.
+    """Floating-equivalent admittance of each slave node, without the cells that drive it from other nodes.
 
     Node 1 is the first integrator's output and the low-Q section's node 1, node 2 the low-Q
     section's node 2, node 3 the middle integrator's output and the high-Q section's node 1,
