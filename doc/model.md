@@ -45,6 +45,28 @@ The bench compares the model with the transistors at the master frequency that t
 
 ## Results of bench model
 
+Each figure below comes from `signoff sim signoff/lpf.toml model --corner CORNER --out build/model/CORNER` on this design, with the drawn core's reduced extraction and the rest schematic. The model's figures are marked as such, and the trimmed slave's come from the transistors.
+
+| Corner | Code | VTUNE | Model cutoff at the trim | Transistors' cutoff | model.cutoff_error_pct |
+|---|---|---|---|---|---|
+| tt | 5 | 0.577 V | 983.1 kHz | 983.6 kHz | -0.05 % |
+| ss_hot | 0 | 0.574 V | 966.0 kHz | 966.1 kHz | -0.01 % |
+| ff_hot | 3 | 0.654 V | 912.1 kHz | 923.4 kHz | -1.23 % |
+| ss_cold | 6 | 0.520 V | 977.8 kHz | 979.5 kHz | -0.17 % |
+| ff_cold | 13 | 0.670 V | 991.9 kHz | 994.7 kHz | -0.29 % |
+
+| Corner | Model DC gain | Transistors' DC gain | Model noise | Transistors' noise | Model off switch, bit 3 |
+|---|---|---|---|---|---|
+| tt | -0.044 dB | -0.103 dB | 170.3 uVrms | 170.0 uVrms | 0.007 uS |
+| ss_hot | -0.114 dB | -0.122 dB | 232.0 uVrms | 231.1 uVrms | 0.050 uS |
+| ff_hot | +0.264 dB | +0.070 dB | 213.2 uVrms | 208.5 uVrms | 1.401 uS |
+| ss_cold | -0.037 dB | -0.126 dB | 143.3 uVrms | 142.8 uVrms | 0.000 uS |
+| ff_cold | -0.003 dB | -0.121 dB | 129.7 uVrms | 129.8 uVrms | 0.001 uS |
+
+The model's DC gain and noise above are at a master of exactly 1 MHz, and the transistors' at the trimmed master, within 0.04 % of it. The model's DC gain runs 0.01 to 0.19 dB above the transistors', most at ff_hot, where its input cell reads VCM and its feedback cell node 2, 43 mV above it. At ff_cold the slave's nodes sit up to 74 mV above VCM, beyond the 40 mV of the fitted parabola, where the unit cell's Gm moves by less than 0.2 %.
+
+The planted fault `tests/faults/slave_high_q_damping_typed_low.patch` types the high-Q section's damping scale as 1.771. On a copy of the tree with it applied, bench `model` at tt gave 486.0 kHz on the transistors against the model's 984.0 kHz, +102.5 %, and row `model_agreement` failed.
+
 ## Long records
 
 <!-- records start -->

@@ -21,6 +21,9 @@ Bench `model` after the fix, runs `build/model/CORNER`, every figure named `mode
 | Corner | Model cutoff at the trim | Transistors' cutoff | Error |
 |---|---|---|---|
 | tt | 983.1 kHz | 983.6 kHz | -0.05 % |
+| ss_hot | 966.0 kHz | 966.1 kHz | -0.01 % |
 | ff_hot | 912.1 kHz | 923.4 kHz | -1.23 % |
+| ss_cold | 977.8 kHz | 979.5 kHz | -0.17 % |
+| ff_cold | 991.9 kHz | 994.7 kHz | -0.29 % |
 
 At ff_hot the model is now 1.2 % slow. Its DC gain is +0.26 dB against the transistors' +0.07 dB, because the model's input cell reads VCM and its feedback cell node 2 at 43 mV. The node replicas take their inputs on VCM, not on the node before, so the common modes that the model uses are close but not those of the chain.
