@@ -26,6 +26,14 @@ DEVICES = ("resistor_ohm", "pair_gm_us", "pair_id_ua", "tail_gm_us", "tail_id_ua
 NODES = ("node1_cm_mv", "node2_cm_mv", "node3_cm_mv", "node4_cm_mv")
 
 
+def temperature():
+    """The corner's temperature in C."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise spice.SimulationError("SIGNOFF_TEMP is not a number: run this bench through signoff") from None
+
+
 def code_parameters(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
 
@@ -37,7 +45,7 @@ def blocks(header, netlist, folder, vtune, code, name):
                       {"vtune_hold": f"{vtune:.6f}"} | code_parameters(code) | SCALES)
     figures = spice.run_solved(deck, minutes=10)
     whole.check_hold(spice.need(figures, "vtune_op")[0], vtune, name)
-    parameters, checks = fit.blocks(folder, code, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    parameters, checks = fit.blocks(folder, code, temperature())
 
     # Take each slave node's common mode from its replica, since the cells' Gm falls with it at the hot corners
     parameters = replace(parameters, node_cm=[value / 1e3 for value in spice.need(figures, *NODES)])

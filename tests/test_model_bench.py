@@ -64,3 +64,10 @@ def test_a_drifting_master_fails(monkeypatch, bench, capsys):
     monkeypatch.setattr(bench.spice, "run_solved", lambda deck, minutes: figures() | {"master_drift_pct": -3.0})
     assert bench.main() == 1
     assert "drifts" in capsys.readouterr().err
+
+
+def test_missing_temperature_fails(monkeypatch, bench, capsys):
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    monkeypatch.setattr(bench.spice, "run_solved", lambda deck, minutes: figures())
+    assert bench.main() == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
