@@ -65,7 +65,7 @@ Each figure below comes from `signoff sim signoff/lpf.toml model --corner CORNER
 
 The model's DC gain and noise above are at a master of exactly 1 MHz, and the transistors' at the trimmed master, within 0.04 % of it. The model's DC gain runs 0.01 to 0.19 dB above the transistors', most at ff_hot, where its input cell reads VCM and its feedback cell node 2, 43 mV above it. At ff_cold the slave's nodes sit up to 74 mV above VCM, beyond the 40 mV of the fitted parabola, where the unit cell's Gm moves by less than 0.2 %.
 
-The planted fault `tests/faults/slave_high_q_damping_typed_low.patch` types the high-Q section's damping scale as 1.771. On a copy of the tree with it applied, bench `model` at tt gave 486.0 kHz on the transistors against the model's 984.0 kHz, +102.5 %, and row `model_agreement` failed.
+The planted fault `tests/faults/slave_high_q_damping_typed_low.patch` types the high-Q section's damping scale as 1.771. On a copy of the tree with it applied, bench `model` at tt gave 486.0 kHz on the transistors against the model's 983.1 kHz, +102.3 %, and row `model_agreement` failed.
 
 ## Long records
 
