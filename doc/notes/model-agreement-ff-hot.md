@@ -27,3 +27,17 @@ Bench `model` after the fix, runs `build/model/CORNER`, every figure named `mode
 | ff_cold | 991.9 kHz | 994.7 kHz | -0.29 % |
 
 At ff_hot the model is now 1.2 % slow. Its DC gain is +0.26 dB against the transistors' +0.07 dB, because the model's input cell reads VCM and its feedback cell node 2 at 43 mV. The node replicas take their inputs on VCM, not on the node before, so the common modes that the model uses are close but not those of the chain.
+
+## The slave's cutoff at ff_hot
+
+The transistors' slave runs at 923.4 kHz at ff_hot, below the 940 kHz limit. The model, fitted in run `build/model/ff_hot` and calibrated to a master at 1 MHz, splits the error as follows. Each line takes one cause out of the model and keeps the rest.
+
+| Model at ff_hot | Cutoff |
+|---|---|
+| As fitted | 912.4 kHz |
+| Off switches without leakage | 963.0 kHz |
+| Slave nodes on VCM | 955.5 kHz |
+| Both | 1005.1 kHz |
+| Both, and the master's nodes on VCM as well | 980.0 kHz |
+
+The off switches' loss and the slave's common mode each take about 5 % from the cutoff, and the master's own common mode gives back about 2.5 % of it through the trim. A fix has to hold the off bottom plates away from the leakage, or keep the slave's nodes on VCM, or both. Neither is built.
