@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step model-records
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step model-records plots
 
 all: rtl
 
@@ -100,6 +100,12 @@ layout-check: layout
 PYTHON_EXE ?= python3
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/core.gds doc/core_layout.png 900
+
+# Draw the datasheet's plots from a finished signoff run of signoff/lpf.toml and the model it fitted
+RUN ?= spec
+SOURCE ?= signoff run of signoff/lpf.toml
+plots: python
+	$(PYTHON) doc/plots.py $(RUN) "$(SOURCE)"
 
 pending:
 	@echo "Open items (signoff/pending):"
