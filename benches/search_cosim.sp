@@ -12,14 +12,17 @@ cclock clock 0 50f
 vreset reset 0 pwl(0 0 200n 0 202n {vdd})
 venable enable 0 pwl(0 0 2u 0 2.002u {vdd})
 
+* VTUNE inside its window
+voutside outside 0 0
+
 * Convert logic inputs
 * Use one threshold, because a 0 to X to 1 input gives Icarus two rising edges
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
-aclock_in [clock reset enable osc] [clock_d reset_d enable_d osc_d] to_logic
+aclock_in [clock reset enable osc outside] [clock_d reset_d enable_d osc_d outside_d] to_logic
 
 * Run the search logic in Icarus
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cap_search.vvp"]
-asearch [clock_d reset_d enable_d osc_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
+asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
 
 * Drive the bank and the pump with real edges
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n

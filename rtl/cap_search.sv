@@ -7,6 +7,7 @@ module cap_search (
     input  logic       rst_n,
     input  logic       en,
     input  logic       osc,
+    input  logic       outside,
     output logic [3:0] code,
     output logic       done,
     output logic       fault
@@ -15,8 +16,10 @@ module cap_search (
     localparam logic [3:0] IDLE_CODE = 4'd6;
     localparam logic [9:0] KEEP_LIMIT = 10'd65;
     localparam logic [1:0] START_EDGES = 2'd3;
+    localparam logic [1:0] SETTLE_CYCLES = 2'd2;
     localparam logic [3:0] WINDOW_EDGES = 4'd8;
     localparam logic [6:0] WATCHDOG_LIMIT = 7'd63;
+    localparam logic [7:0] OUTSIDE_LIMIT = 8'd128;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -26,28 +29,33 @@ module cap_search (
         LOCKED
     } state_t;
 
-    // Synchronise en and osc on the rising clock edge
+    // Synchronise en, osc and outside on the rising clock edge
     logic [1:0] en_sync;
     logic [2:0] osc_rise_sync;
+    logic [1:0] outside_sync;
     logic       en_on;
     logic       osc_edge;
+    logic       vtune_outside;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_sync <= '0;
             osc_rise_sync <= '0;
+            outside_sync <= '0;
         end else begin
             en_sync <= {en_sync[0], en};
             osc_rise_sync <= {osc_rise_sync[1:0], osc};
+            outside_sync <= {outside_sync[0], outside};
         end
     end
 
     assign en_on = en_sync[1];
+    assign vtune_outside = outside_sync[1];
     assign osc_edge = osc_rise_sync[1] & ~osc_rise_sync[2];
 
     // Synchronise osc on the falling clock edge
     logic [2:0] osc_fall_sync;
-    logic       osc_early;
+    logic       osc_late;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -57,25 +65,35 @@ module cap_search (
     end
 
     // Both clock edges are counted as twice the rising-edge cycles of the
-    // window, corrected at each end by whether the falling-edge synchroniser
-    // saw that osc edge half a cycle before the rising one (osc_early). This
-    // equals a rising-edge counter plus a falling-edge counter over the same
-    // window, and keeps every decision in the rising-edge domain.
-    assign osc_early = osc_fall_sync[1] & ~osc_fall_sync[2];
+    // window, less one when the window starts after a falling clock edge and
+    // plus one when it ends after one. An osc edge that came after the falling
+    // clock edge reaches the falling-edge synchroniser half a cycle after the
+    // rising one, so it still shows there when the rising side sees it
+    // (osc_late). This equals a rising-edge counter plus a falling-edge counter
+    // over the same window, and keeps every decision in the rising-edge domain.
+    assign osc_late = osc_fall_sync[1] & ~osc_fall_sync[2];
 
     // Search state
     state_t     state;
     logic [1:0] bit_index;
     logic [1:0] start_edges;
+    logic [1:0] settle_cycles;
     logic [3:0] window_edges;
     logic [8:0] cycles;
-    logic       start_early;
+    logic       start_late;
     logic [6:0] watchdog;
     logic       osc_missing;
     logic [9:0] edge_count;
+    logic [7:0] outside_cycles;
+    logic       outside_held;
 
     assign osc_missing = (watchdog == WATCHDOG_LIMIT);
-    assign edge_count = {cycles + 9'd1, 1'b0} + {9'd0, start_early} - {9'd0, osc_early};
+    assign edge_count = {cycles + 9'd1, 1'b0} - {9'd0, start_late} + {9'd0, osc_late};
+
+    // VTUNE must stay outside its window for OUTSIDE_LIMIT clock cycles after DONE before the
+    // search starts again, many times the loop's settling time, so that the loop's own approach
+    // to lock never restarts it. During the search the pump holds VTUNE at VMID.
+    assign outside_held = (outside_cycles == OUTSIDE_LIMIT);
 
     // Step the search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,10 +104,12 @@ module cap_search (
             fault <= 1'b0;
             bit_index <= 2'd3;
             start_edges <= '0;
+            settle_cycles <= '0;
             window_edges <= '0;
             cycles <= '0;
-            start_early <= 1'b0;
+            start_late <= 1'b0;
             watchdog <= '0;
+            outside_cycles <= '0;
         end else if (!en_on) begin
             state <= IDLE;
             code <= IDLE_CODE;
@@ -97,10 +117,12 @@ module cap_search (
             fault <= 1'b0;
             bit_index <= 2'd3;
             start_edges <= '0;
+            settle_cycles <= '0;
             window_edges <= '0;
             cycles <= '0;
-            start_early <= 1'b0;
+            start_late <= 1'b0;
             watchdog <= '0;
+            outside_cycles <= '0;
         end else begin
 
             // Watch for a missing osc
@@ -108,6 +130,12 @@ module cap_search (
                 watchdog <= '0;
             else if (!osc_missing)
                 watchdog <= watchdog + 7'd1;
+
+            // Time VTUNE outside its window after DONE
+            if (state != LOCKED || !vtune_outside)
+                outside_cycles <= '0;
+            else if (!outside_held)
+                outside_cycles <= outside_cycles + 8'd1;
 
             // Count cycles in the window
             if (cycles != 9'h1ff)
@@ -135,6 +163,7 @@ module cap_search (
                         if (osc_edge) begin
                             if (start_edges == START_EDGES - 2'd1) begin
                                 code[3] <= 1'b1;
+                                settle_cycles <= '0;
                                 state <= SKIP;
                             end else begin
                                 start_edges <= start_edges + 2'd1;
@@ -142,11 +171,14 @@ module cap_search (
                         end
                     end
 
-                    // Skip the period in which the code changed
+                    // Skip the period in which the code changed. An osc edge that rose before the
+                    // change still reaches osc_edge up to two cycles after it, so those are ignored.
                     SKIP: begin
-                        if (osc_edge) begin
+                        if (settle_cycles != SETTLE_CYCLES)
+                            settle_cycles <= settle_cycles + 2'd1;
+                        else if (osc_edge) begin
                             cycles <= '0;
-                            start_early <= osc_early;
+                            start_late <= osc_late;
                             window_edges <= '0;
                             state <= MEASURE;
                         end
@@ -165,14 +197,22 @@ module cap_search (
                                 end else begin
                                     code[bit_index - 2'd1] <= 1'b1;
                                     bit_index <= bit_index - 2'd1;
+                                    settle_cycles <= '0;
                                     state <= SKIP;
                                 end
                             end
                         end
                     end
 
+                    // Search again when VTUNE stays outside its window
                     LOCKED: begin
-                        state <= LOCKED;
+                        if (outside_held) begin
+                            state <= START;
+                            code <= 4'd0;
+                            done <= 1'b0;
+                            bit_index <= 2'd3;
+                            start_edges <= '0;
+                        end
                     end
 
                     default: begin
