@@ -37,7 +37,7 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 * Filter
-xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
+xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
 
 * Start the amplitude loop's hold near the level at which the preset holds it while EN is low
 .nodeset v(xdut.xcore.xl_hold)=0.8

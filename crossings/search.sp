@@ -33,15 +33,15 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 * Filter
-xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done lpf_top
+xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
 
 * Search logic in Icarus, bridged as in the lock deck
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
-alogic_in [reset enable osc] [reset_d enable_d osc_d] to_logic
+alogic_in [reset enable osc outside] [reset_d enable_d osc_d outside_d] to_logic
 aclock [clock_d] clock_stimulus
 .model clock_stimulus d_source(input_file="clock.txt")
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cap_search.vvp"]
-asearch [clock_d reset_d enable_d osc_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
+asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 alogic_out [code3_d code2_d code1_d code0_d done_d fault_d] [code3 code2 code1 code0 done fault] to_analog
 cfault fault 0 10f
