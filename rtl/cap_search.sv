@@ -90,9 +90,9 @@ module cap_search (
     assign osc_missing = (watchdog == WATCHDOG_LIMIT);
     assign edge_count = {cycles + 9'd1, 1'b0} - {9'd0, start_late} + {9'd0, osc_late};
 
-    // VTUNE must stay outside its window for OUTSIDE_LIMIT clock cycles after DONE before the
-    // search starts again, many times the loop's settling time, so that the loop's own approach
-    // to lock never restarts it. During the search the pump holds VTUNE at VMID.
+    // VTUNE must stay outside its window for OUTSIDE_LIMIT clock cycles (32 us) after DONE
+    // before the search starts again, so that an overshoot of the loop or a glitch of the
+    // comparator never restarts it. During the search the pump holds VTUNE at VMID.
     assign outside_held = (outside_cycles == OUTSIDE_LIMIT);
 
     // Step the search

@@ -286,8 +286,9 @@ module cap_search_tb;
         ratio = 1.46;
         outside = 1'b1;
         wait_done_low(OUTSIDE_CYCLES + 16, waited);
-        check("window, held excursion", waited >= OUTSIDE_CYCLES - 4 && waited <= OUTSIDE_CYCLES + 8,
-              $sformatf("DONE fell %0d cycles after VTUNE left, expected %0d", waited, OUTSIDE_CYCLES + 3));
+        check("window, held excursion", waited >= OUTSIDE_CYCLES && waited <= OUTSIDE_CYCLES + 4,
+              $sformatf("DONE fell %0d cycles after VTUNE left, expected %0d to %0d",
+                        waited, OUTSIDE_CYCLES, OUTSIDE_CYCLES + 4));
         cycles_wait(4);
         check("window, search again from code 0", done === 1'b0 && fault === 1'b0 && code !== 4'd13,
               $sformatf("done %b, fault %b, code %0d", done, fault, code));
