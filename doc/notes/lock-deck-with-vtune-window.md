@@ -2,7 +2,7 @@
 
 ## Problem
 
-With the window comparator in `lpf_top` and its output in the search logic, bench `tuned` at tt (extracted core, run `build/logic/tuned`) stopped in the lock deck with a time step too small at 59.50 us, cause unrecorded. The same deck without the comparator had stopped at 98.50 us. VTUNE read 0.578 V at the stop, inside the window.
+With the window comparator in `lpf_top` and its output in the search logic, bench `tuned` at tt (extracted core, run `build/logic/tuned`) stopped in the lock deck with a time step too small at 59.50 us, cause unrecorded. Without the comparator the same deck had stopped at 98.50 us in the clean-clone CI run. VTUNE read 0.578 V at the stop, inside the window.
 
 ## What was tried
 
@@ -19,7 +19,7 @@ The lock deck of that run was run again by hand with the truncation tolerance at
 | fault | low |
 | Supply current, 95 to 105 us | 0.512 mA |
 
-The loop's approach to lock never came near either threshold, and the search did not start again. OUTSIDE was high only in the first 2.16 us of the supply ramp, while the preset charged VTUNE from 0 V, and the logic reads it only after DONE. The code, the lock time and the final VTUNE match the lock deck without the comparator at a truncation tolerance of 1.
+The loop's approach to lock never came near either threshold, and the search did not start again. OUTSIDE was high only in the first 2.16 us of the supply ramp, while the preset charged VTUNE from 0 V, and the logic reads it only after DONE.
 
 ## Still open
 
