@@ -7,7 +7,7 @@ from pathlib import Path
 from temperature_step import kept_section
 
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["gm_cell", "tuning", "integrator", "comparator", "pfd_cp", "master", "untuned"]
+BENCHES = ["gm_cell", "tuning", "integrator", "comparator", "pfd_cp", "master", "untuned", "vtune_window"]
 CORNERS = {
     "ss_cold_high": "ss, 1.32 V, -40 C, wcs passives",
     "ff_hot_low": "ff, 1.08 V, 125 C, bcs passives",
