@@ -2,7 +2,7 @@
 
 .subckt vtune_window VTUNE OUTSIDE NREF VDD VSS
 
-* unit sinks of about 0.5 uA from the NREF line
+* unit sinks of about 0.4 uA from the NREF line
 XN1 PB NREF VSS VSS sg13_lv_nmos w=0.5u l=16u ; PMOS bias
 XN2 VH NREF VSS VSS sg13_lv_nmos w=0.5u l=16u ; high threshold, two units
 XN3 VH NREF VSS VSS sg13_lv_nmos w=0.5u l=16u
@@ -16,7 +16,7 @@ XP3 VL PB VDD VDD sg13_lv_pmos w=0.5u l=16u
 XP4 TL PB VDD VDD sg13_lv_pmos w=0.5u l=16u ; low comparator tail
 XP5 WL PB VDD VDD sg13_lv_pmos w=0.5u l=16u ; low comparator reference
 
-* thresholds, 0.25 V above VSS and below VDD at 1 uA
+* thresholds 0.25 V above VSS and below VDD, at two units
 XR1 VDD VH VSS rppd w=0.5u l=606u
 XR2 VL VSS VSS rppd w=0.5u l=606u
 
