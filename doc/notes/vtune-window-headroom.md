@@ -10,7 +10,7 @@ The high comparator is an NMOS pair with VTUNE on one side and VH, 0.25 V below 
 
 ## Fix
 
-The load moved to the VH side, whose input never passes VH, and the diode is W/L 4/1 for a Vsg near 0.5 V. Its mirror output is now high while VTUNE is below VH, and the output gate became a NAND of the two comparators. The unit sinks are 0.5/16 um for about 0.4 uA, and each threshold carries two units through 606 um of rppd, about 311 kohm. The gate devices are 0.5/2 um, which keeps their current to a few microamperes while VTUNE sits at a threshold. Bench `vtune_window` then gave these figures on the schematic (runs `build/logic/vtune_window_<corner>`).
+The load moved to the VH side, whose gate stays at VH whatever VTUNE does, and the diode is W/L 4/1 for a Vsg near 0.5 V. Its mirror output is now high while VTUNE is below VH, and the output gate became a NAND of the two comparators. The unit sinks are 0.5/16 um for about 0.4 uA, and each threshold carries two units through 606 um of rppd, about 311 kohm. The gate devices are 0.5/2 um, which keeps their current to a few microamperes while VTUNE sits at a threshold. Bench `vtune_window` then gave these figures on the schematic (runs `build/logic/vtune_window_<corner>`).
 
 | Corner | Low threshold (V) | High threshold below VDD (V) | Current, VTUNE at VDD/2 (uA) | Largest current over the sweep (uA) |
 |---|---|---|---|---|
