@@ -63,11 +63,14 @@ cfault fault 0 10f
 
 .control
 save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply)
-* Set the analog truncation tolerance to 3, since ngspice cuts it to 1 for any deck with
-* code models. The bridges only pass clock and code edges. At 7 the tt lock stopped with a
-* time step too small at 47 us, and at 1 it took about 1.5 times the time points.
-set xtrtol=3
+* Keep the truncation tolerance of code-model decks at 1. At 3 the lock stopped with a time
+* step too small 1 ns into a CLK edge at tt, ss_cold and ff_cold, and at 1 each corner ran to
+* its end in about 1.5 times the CPU time.
+set xtrtol=1
 tran 10n 105u 0 $&tmax
+let lock_end = time[length(time)-1]
+print lock_end
+rusage trantime
 wrdata vtune.txt v(vtune)
 .endc
 

@@ -226,6 +226,24 @@ def run(path, minutes=30):
     return figures
 
 
+ANALYSIS_TIME = re.compile(r"^Transient analysis time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def analysis_time(log):
+    """Seconds of transient analysis that ngspice's rusage trantime wrote once into the log."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise SimulationError(f"{log}: {error}") from None
+    found = ANALYSIS_TIME.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"{log} holds {len(found)} lines of transient analysis time, not one")
+    seconds = float(found[0])
+    if seconds <= 0:
+        raise SimulationError(f"{log} gives a transient analysis time of {seconds} s")
+    return seconds
+
+
 def need(figures, *names):
     """The named figures, or an error naming the first one that is absent."""
     for name in names:

@@ -19,6 +19,7 @@ HOLD_TOLERANCE = 1e-3
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
 CLOCK_CROSSING = 1.1e-9
 LOCK_STOP = 106e-6
+LOCK_END = 105e-6
 
 
 def fresh(folder, *names):
@@ -70,7 +71,10 @@ def lock(header, netlist, folder):
     # CI makes one attempt, because signoff voids a run that reports a stop; make lock-retry allows three.
     figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"],
                                   steps=LOCK_STEPS[:ATTEMPTS])
-    enable, supply, done_at, fault = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final")
+    enable, supply, done_at, fault, end = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final", "lock_end")
+    seconds = spice.analysis_time(folder / "lock.log")
+    if end < LOCK_END * (1 - 1e-9):
+        raise spice.SimulationError(f"the lock transient reached {end * 1e6:.3f} us, not {LOCK_END * 1e6:g} us")
     half = 0.5 * spice.supply()
     code = sum(2 ** bit for bit in range(4) if spice.need(figures, f"code{bit}")[0] > half)
     fault = float(fault > half)
@@ -80,6 +84,7 @@ def lock(header, netlist, folder):
         "code": code, "search_fault": fault, "done_us": (done_at - enable) * 1e6,
         "vtune_at_done": figures.get("vtune_at_done", float("nan")), "c1_at_done": figures.get("c1_at_done", float("nan")),
         "vtune_final": final, "lock_us": settle * 1e6, "idd_ma": -supply * 1e3, "lock_attempts": attempts,
+        "lock_end_us": end * 1e6, "lock_cpu_s": seconds,
     }
     return result, code, final
 

@@ -103,3 +103,20 @@ def test_missing_cosim_file_fails_before_the_run(tmp_path):
     template.write_text(f'Title\n.model search d_cosim simulation="ivlng" sim_args=["{tmp_path}/absent.vvp"]\n.end\n')
     with pytest.raises(spice.SimulationError, match="not built"):
         spice.deck(template, "run", tmp_path, "h", "n")
+
+
+def test_analysis_time_is_read_from_the_log(tmp_path):
+    log = tmp_path / "lock.log"
+    log.write_text("No. of Data Rows : 1125\nlock_end = 1.050000e-04\n\nTransient analysis time = 1043.25\n\n")
+    assert spice.analysis_time(log) == 1043.25
+
+
+def test_missing_or_garbled_analysis_time_fails(tmp_path):
+    log = tmp_path / "lock.log"
+    for text in ("lock_end = 1.05e-04\n", "Transient analysis time = fast\n",
+                 "Transient analysis time = 12\nTransient analysis time = 13\n", "Transient analysis time = 0\n"):
+        log.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            spice.analysis_time(log)
+    with pytest.raises(spice.SimulationError):
+        spice.analysis_time(tmp_path / "absent.log")

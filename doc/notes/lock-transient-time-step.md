@@ -52,3 +52,19 @@ The lock deck at ss_cold with `abstol=1e-10` (run build/lead/abstol_ss_cold, sch
 With the reduced extraction of the drawn core in the lock deck (bench `tuned`, runs build/lead/tuned_tt, tuned_ss_cold and tuned_ff_cold), ngspice stopped at tt at 71.75 us after 1099 s of analysis, at ss_cold at 50.75 us and at ff_cold at 59.25 us. Each stop came 0.085 ns after the start of a rising CLK edge and named no node ("cause unrecorded"), where the earlier stops named IREF or the clock node 1 ns into an edge. ngspice reports no node when the step was cut for a reason other than Newton's method failing at a node, for example a device's own convergence test or a breakpoint that an XSPICE model requested. At 1099 s for 71.75 us the lock deck runs at about 25 CPU minutes for its 105 us, above the 20 minutes a corner that CI allows.
 
 A clock with no breakpoints, half the supply times one plus tanh(54.7 sin(2 pi 4 MHz t)), which has the crossings and about the 10 to 90 % time of the 2 ns pulse, stopped the tt lock at 51.75 us naming IREF (run build/lead/clocktrial, by hand from the deck of build/lead/tuned_tt). The pulse's breakpoints are therefore not the cause either, and the deck keeps its pulse clock.
+
+## Truncation tolerance of 1 with the drawn core
+
+The lock deck now keeps the truncation tolerance of code-model decks at 1 (`set xtrtol=1`). At 3 it stopped 1 ns or less into a CLK edge at tt, ss_cold and ff_cold. Bench `tuned` prints the time the lock transient reached (`lock_end_us`) and its transient analysis time from ngspice's `rusage trantime` (`lock_cpu_s`), and fails when either is missing or the lock ends before 105 us.
+
+The table gives the five corners of bench `tuned` with the reduced extraction of the drawn core (runs build/lock/CORNER, all five at once on one thread each, beside other work on the same 8 cores). Every lock reached 105 us with no time step too small and no failed operating point in any log.
+
+| Corner | End | Analysis | Code | Lock from EN | Cutoff | DC gain | THD | Noise |
+|---|---|---|---|---|---|---|---|---|
+| tt | 105 us | 1739 s | 5 | 63.8 us | 980.0 kHz | -0.103 dB | -49.7 dB | 170.0 uV |
+| ss_cold | 105 us | 1738 s | 6 | 67.3 us | 977.2 kHz | -0.126 dB | -48.9 dB | 142.8 uV |
+| ff_hot | 105 us | 1663 s | 3 | 64.3 us | 918.9 kHz | +0.072 dB | -45.2 dB | 208.5 uV |
+| ss_hot | 105 us | 1402 s | 0 | 69.6 us | 963.1 kHz | -0.123 dB | -54.1 dB | 231.1 uV |
+| ff_cold | 105 us | 1824 s | 13 | 51.8 us | 991.6 kHz | -0.120 dB | -44.9 dB | 129.8 uV |
+
+The analysis times are 1.2 to 1.9 times the 943 to 1166 s that the same decks took three or four at a time, because five decks and other benches shared the machine. They stay under the 45 CPU minutes a corner that the lock deck may take. At ff_hot the cutoff of 918.9 kHz misses its row as it did at a truncation tolerance of 3, because the bank's off switches leak at 125 C.
