@@ -56,6 +56,11 @@ let magnitude = mag(v(outp) - v(outn))
 wrdata gain.txt gain
 meas ac signal_gain find magnitude at=100k
 
+* Sections, each from its input to its lowpass node
+let section1 = (v(xdut.xslave.s2p) - v(xdut.xslave.s2n)) / (v(inp) - v(inn))
+let section2 = (v(outp) - v(outn)) / (v(xdut.xslave.s2p) - v(xdut.xslave.s2n))
+wrdata sections.txt real(section1) imag(section1) real(section2) imag(section2)
+
 * Noise
 noise v(outp,outn) vinp dec 50 10 1meg
 setplot noise1

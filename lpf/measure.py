@@ -99,6 +99,57 @@ def cutoff(freq, magnitude_db, reference_db=None):
     return 10 ** (logf[0] + (level - gain[0]) * (logf[1] - logf[0]) / (gain[1] - gain[0]))
 
 
+def gain_at(freq, magnitude_db, at):
+    """Gain in dB at one frequency inside the sweep, interpolated in log frequency."""
+    freq, magnitude_db = _checked(freq, magnitude_db)
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequency does not rise from above zero")
+    if not freq[0] * (1 - 1e-9) <= at <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(freq), magnitude_db))
+
+
+def second_order(freq, response, start, stop, tolerance=0.05):
+    """Natural frequency and Q of a second-order lowpass fitted to a complex response from start to stop.
+
+    The fit finds the real a0, a1 and a2 for which response times (a0 + a1 s + a2 s^2) is nearest
+    one, which weighs each frequency by its relative error. It fails when the fitted response
+    departs from the data by more than tolerance of its magnitude anywhere in the band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.ndim != 1 or response.shape != freq.shape:
+        raise MeasureError("frequency and response of unequal length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise MeasureError("a sample is not a finite number")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequency does not rise from above zero")
+    keep = (freq >= start * (1 - 1e-9)) & (freq <= stop * (1 + 1e-9))
+    if np.count_nonzero(keep) < 6:
+        raise MeasureError("fewer than six frequencies in the band")
+    freq, response = freq[keep], response[keep]
+    if np.any(response == 0):
+        raise MeasureError("a response of zero")
+
+    # Solve for the denominator in units of the band's top frequency, for a well scaled matrix
+    s = 2j * np.pi * freq / (2 * np.pi * stop)
+    columns = np.stack([response, response * s, response * s ** 2], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([np.ones(len(freq)), np.zeros(len(freq))])
+    (a0, a1, a2), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+
+    # Refuse a fit that is no stable lowpass, or that misses the data
+    signs = np.sign([a0, a1, a2])
+    if signs[0] == 0 or np.any(signs != signs[0]):
+        raise MeasureError("the fitted denominator is no stable second order")
+    fitted = 1 / (a0 + a1 * s + a2 * s ** 2)
+    error = np.max(np.abs(fitted - response) / np.abs(response))
+    if error > tolerance:
+        raise MeasureError(f"the second-order fit misses the response by {error * 100:.2g} %")
+    omega = np.sqrt(a0 / a2)
+    return float(omega * stop), float(np.sqrt(a0 * a2) / abs(a1))
+
+
 def harmonic_distortion(time, value, fundamental, cycles, harmonics=9):
     """THD in dB of a uniformly sampled record, over the last whole cycles of the fundamental."""
     time, value = _checked(time, value)

@@ -14,6 +14,7 @@ STEPS = ("20n", "19n", "21n")
 LOCK_STEPS = ("19n", "20n", "21n")
 ATTEMPTS = int(os.environ.get("LPF_ATTEMPTS", "1"))
 HOLD_TOLERANCE = 1e-3
+SECTION_BAND = (100e3, 2e6)
 
 # CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
@@ -113,12 +114,20 @@ def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
 
 def small_signal(header, netlist, folder, code, vtune):
     """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
-    fresh(folder, "gain.txt", "noise.txt")
+    fresh(folder, "gain.txt", "noise.txt", "sections.txt")
     deck = spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0))
     figures = spice.run_solved(spice.schematic_start(deck, netlist))
     check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
-    result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}
+    result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db),
+              "gain_100k_db": measure.gain_at(freq, gain_db, 100e3) - gain_db[0]}
+
+    # Fit each section from its input to its lowpass node
+    freq, (real1, imag1, real2, imag2) = measure.read_columns(folder / "sections.txt", 4)
+    for number, response in ((1, real1 + 1j * imag1), (2, real2 + 1j * imag2)):
+        f0, q = measure.second_order(freq, response, *SECTION_BAND)
+        result |= {f"section{number}_f0_hz": f0, f"section{number}_q": q}
+
     freq, (density,) = measure.read_columns(folder / "noise.txt", 1)
     result["noise_uv"] = measure.integrated_noise(freq, density, NOISE_START, NOISE_STOP) * 1e6
     supply_gain, signal_gain = spice.need(figures, "supply_gain", "signal_gain")

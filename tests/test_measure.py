@@ -148,6 +148,76 @@ def test_noise_band_outside_sweep_fails():
         measure.integrated_noise(freq, np.ones_like(freq), 10, 1e6)
 
 
+# Gain at one frequency
+
+def test_gain_at_a_frequency_between_points():
+    freq = np.logspace(3, 7, 401)
+    gain = -20 * np.log10(freq / 1e3)
+    assert measure.gain_at(freq, gain, 1e5) == pytest.approx(-40, abs=1e-9)
+    assert measure.gain_at(freq, gain, 2e5) == pytest.approx(-20 * np.log10(200), abs=1e-9)
+
+
+def test_gain_outside_the_sweep_fails():
+    freq = np.logspace(3, 7, 401)
+    with pytest.raises(MeasureError):
+        measure.gain_at(freq, np.zeros_like(freq), 100)
+
+
+# Second-order fit
+
+def lowpass(freq, f0, q, gain=1.0):
+    s = 1j * freq / f0
+    return gain / (s ** 2 + s / q + 1)
+
+
+FIT_FREQ = np.logspace(3, 7, 401)
+
+
+@pytest.mark.parametrize("f0, q, gain", [(1e6, 0.5412, 1.0), (1e6, 1.3066, -1.0), (0.93e6, 1.3066, 0.97),
+                                         (1.05e6, 0.5412, -1.02)])
+def test_fit_returns_the_natural_frequency_and_q(f0, q, gain):
+    fitted_f0, fitted_q = measure.second_order(FIT_FREQ, lowpass(FIT_FREQ, f0, q, gain), 2e5, 3e6)
+    assert fitted_f0 == pytest.approx(f0, rel=1e-3)
+    assert fitted_q == pytest.approx(q, rel=1e-3)
+
+
+def test_fit_tells_the_sections_apart():
+    low = measure.second_order(FIT_FREQ, lowpass(FIT_FREQ, 1e6, 0.5412), 2e5, 3e6)
+    high = measure.second_order(FIT_FREQ, lowpass(FIT_FREQ, 1e6, 1.3066), 2e5, 3e6)
+    assert low[1] < 0.6 < 1.2 < high[1]
+
+
+def test_fit_of_a_highpass_fails():
+    s = 1j * FIT_FREQ / 1e6
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, s ** 2 / (s ** 2 + s / 0.7 + 1), 2e5, 3e6)
+
+
+def test_fit_of_swapped_data_fails():
+    response = lowpass(FIT_FREQ, 1e6, 0.5412)
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, response[::-1], 2e5, 3e6)
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, response.imag + 1j * response.real, 2e5, 3e6)
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ[::-1], response, 2e5, 3e6)
+
+
+def test_fit_of_garbled_data_fails():
+    response = lowpass(FIT_FREQ, 1e6, 0.5412)
+    garbled = response.copy()
+    garbled[200] = np.nan
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, garbled, 2e5, 3e6)
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, response[:-1], 2e5, 3e6)
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, response, 5e7, 6e7)
+    noisy = response * (1 + 0.1 * np.random.default_rng(7).standard_normal(len(response)))
+    with pytest.raises(MeasureError):
+        measure.second_order(FIT_FREQ, noisy, 2e5, 3e6)
+
+
 # Garbled input
 
 @pytest.mark.parametrize("function", [
