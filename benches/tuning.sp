@@ -87,10 +87,48 @@ XLhigh inp_high inn_high lp_high ln_high lcmc_high ibias_high vpc_high vnc_high 
 XLFhigh lp_high ln_high vcm_high lcmc_high ibias_high vdd 0 gm_cmfb
 RLhigh lp_high ln_high 10k
 
+* bias and cells 20 mV below the VTUNE at lock, moved by the loop below
+Ilocka vdd iref_locka 10u
+VTlocka vt_locka 0 {vdd/2-0.02}
+RTlocka vt_locka vtune_locka 100k
+XBlocka iref_locka vtune_locka ibias_locka vpc_locka vnc_locka nref_locka vcm_locka vmid_locka vdd 0 tune_bias
+XWIlocka ibias_locka 0 cparasitic c=50f
+VPlocka sp_locka vcm_locka dc 0 ac 0.5
+VNlocka sn_locka vcm_locka dc 0 ac -0.5
+RPlocka sp_locka inp_locka 1k
+RNlocka sn_locka inn_locka 1k
+XAlocka inp_locka inn_locka ap_locka an_locka acmc_locka ibias_locka vpc_locka vnc_locka vdd 0 gm_cell
+XAFlocka ap_locka an_locka vcm_locka acmc_locka ibias_locka vdd 0 gm_cmfb
+XLlocka inp_locka inn_locka lp_locka ln_locka lcmc_locka ibias_locka vpc_locka vnc_locka vdd 0 gm_cell
+XLFlocka lp_locka ln_locka vcm_locka lcmc_locka ibias_locka vdd 0 gm_cmfb
+RLlocka lp_locka ln_locka 10k
+
+* bias and cells 20 mV above the VTUNE at lock, moved by the loop below
+Ilockb vdd iref_lockb 10u
+VTlockb vt_lockb 0 {vdd/2+0.02}
+RTlockb vt_lockb vtune_lockb 100k
+XBlockb iref_lockb vtune_lockb ibias_lockb vpc_lockb vnc_lockb nref_lockb vcm_lockb vmid_lockb vdd 0 tune_bias
+XWIlockb ibias_lockb 0 cparasitic c=50f
+VPlockb sp_lockb vcm_lockb dc 0 ac 0.5
+VNlockb sn_lockb vcm_lockb dc 0 ac -0.5
+RPlockb sp_lockb inp_lockb 1k
+RNlockb sn_lockb inn_lockb 1k
+XAlockb inp_lockb inn_lockb ap_lockb an_lockb acmc_lockb ibias_lockb vpc_lockb vnc_lockb vdd 0 gm_cell
+XAFlockb ap_lockb an_lockb vcm_lockb acmc_lockb ibias_lockb vdd 0 gm_cmfb
+XLlockb inp_lockb inn_lockb lp_lockb ln_lockb lcmc_lockb ibias_lockb vpc_lockb vnc_lockb vdd 0 gm_cell
+XLFlockb lp_lockb ln_lockb vcm_lockb lcmc_lockb ibias_lockb vdd 0 gm_cmfb
+RLlockb lp_lockb ln_lockb 10k
+
 .control
 save all @n.xbhigh.xm8.nsg13_lv_nmos[vds] @n.xbhigh.xm8.nsg13_lv_nmos[vdss] @n.xbhigh.xm9.nsg13_lv_nmos[vds] @n.xbhigh.xm9.nsg13_lv_nmos[vdss]
 op
 echo "progress: operating point done"
+let vtune_mid = v(vt_mid)
+let vtune_bottom = v(vt_low)
+let vtune_top = v(vt_high)
+set vtune_lock = "$&vtune_mid"
+set vtune_bottom = "$&vtune_bottom"
+set vtune_top = "$&vtune_top"
 let bias_ibias_mid = v(ibias_mid)
 print bias_ibias_mid
 print v(ibias_low) v(ibias_mid) v(ibias_high) v(xbhigh.sv1) v(xbhigh.sv2) v(xblow.sv1) v(xblow.sv2) v(xbhigh.pn) v(xbhigh.pd)
@@ -118,14 +156,61 @@ let aopen_high = mag(v(ap_high,an_high)/v(inp_high,inn_high))
 let aload_high = mag(v(lp_high,ln_high)/v(inp_high,inn_high))
 let gm_high = aload_high/10e3/(1-aload_high/aopen_high)
 
-* range and Kvco over the nominal 8 pF
+* range, and tuning gain of the untuned cell over the nominal 8 pF
 let gm_low_pct = 100*(gm_low/gm_mid-1)
 let gm_high_pct = 100*(gm_high/gm_mid-1)
-let kvco_mhz_per_v = (gm_plus-gm_minus)/0.04/(2*pi*8e-12)/1e6
+let kvco_nominal_mhz_per_v = (gm_plus-gm_minus)/0.04/(2*pi*8e-12)/1e6
 let gm_mid_us = gm_mid*1e6
 print gm_low_pct
 print gm_high_pct
-print kvco_mhz_per_v
+print kvco_nominal_mhz_per_v
 print gm_mid_us
+
+* Search the code at VMID as cap_search does, with C(code) = 8 pF (0.60 + 0.063 code).
+* Bit 3 down to 0 stays set when eight master periods span at most 65 counts of both
+* CLK edges. The count is taken as rounded, so a bit stays set below 65.5 counts.
+let code = 0
+let trial_bit = 8
+repeat 4
+  let trial = code + trial_bit
+  let counts = 64e6*2*pi*8e-12*(0.6+0.063*trial)/gm_mid
+  if counts < 65.5
+    let code = trial
+  end
+  let trial_bit = trial_bit/2
+end
+print code
+let gm_target = 2*pi*1e6*8e-12*(0.6+0.063*code)
+set gm_target = "$&gm_target"
+
+* Find the VTUNE at which the cell's Gm puts the master at 1 MHz, by Newton steps from VMID
+repeat 6
+  alter vtlocka dc = $vtune_lock - 0.02
+  alter vtlockb dc = $vtune_lock + 0.02
+  ac lin 1 1 1
+  let aopen_locka = mag(v(ap_locka,an_locka)/v(inp_locka,inn_locka))
+  let aload_locka = mag(v(lp_locka,ln_locka)/v(inp_locka,inn_locka))
+  let gm_locka = aload_locka/10e3/(1-aload_locka/aopen_locka)
+  let aopen_lockb = mag(v(ap_lockb,an_lockb)/v(inp_lockb,inn_lockb))
+  let aload_lockb = mag(v(lp_lockb,ln_lockb)/v(inp_lockb,inn_lockb))
+  let gm_lockb = aload_lockb/10e3/(1-aload_lockb/aopen_lockb)
+  let gm_lock = (gm_locka+gm_lockb)/2
+  let gm_slope = (gm_lockb-gm_locka)/0.04
+  let vtune_lock = $vtune_lock
+  let gm_lock_error_pct = 100*(gm_lock/$gm_target - 1)
+  echo "progress: Gm $&gm_lock_error_pct % from its target at VTUNE $vtune_lock V"
+  let vtune_next = vtune_lock + ($gm_target - gm_lock)/gm_slope
+  set vtune_lock = "$&vtune_next"
+end
+
+* Print the tuning gain at the searched code and lock, once Gm is within 0.1 % of its target
+* inside the VTUNE range. (dGm/dVTUNE) / (2 pi C(code)) equals (dGm/dVTUNE) / Gm times 1 MHz
+* there, in MHz/V.
+print vtune_lock
+print gm_lock_error_pct
+if abs(gm_lock_error_pct) < 0.1 & vtune_lock > $vtune_bottom & vtune_lock < $vtune_top
+  let kvco_mhz_per_v = gm_slope/gm_lock
+  print kvco_mhz_per_v
+end
 .endc
 .end
