@@ -150,6 +150,19 @@ def second_order(freq, response, start, stop, tolerance=0.05):
     return float(omega * stop), float(np.sqrt(a0 * a2) / abs(a1))
 
 
+def tone(time, value, frequency, cycles, points=400):
+    """Complex peak amplitude of one tone over the last whole cycles of a record, interpolated on a uniform grid."""
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    span = cycles / frequency
+    if time[-1] - span < time[0]:
+        raise MeasureError("the record is shorter than the cycles asked for")
+    grid = time[-1] - span + np.arange(cycles * points) * (span / (cycles * points))
+    sampled = np.interp(grid, time, value)
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
+
+
 def harmonic_distortion(time, value, fundamental, cycles, harmonics=9):
     """THD in dB of a uniformly sampled record, over the last whole cycles of the fundamental."""
     time, value = _checked(time, value)

@@ -218,6 +218,29 @@ def test_fit_of_garbled_data_fails():
         measure.second_order(FIT_FREQ, noisy, 2e5, 3e6)
 
 
+# Tone amplitude
+
+def test_tone_of_an_uneven_record():
+    time = np.sort(np.random.default_rng(3).uniform(0, 30e-6, 60000))
+    value = 0.6 + 0.02 * np.cos(2 * np.pi * 1e6 * time - 0.7) + 0.05 * np.sin(2 * np.pi * 1.5e6 * time)
+    amplitude = measure.tone(time, value, 1e6, 10)
+    assert abs(amplitude) == pytest.approx(0.02, rel=2e-3)
+    assert np.angle(amplitude) == pytest.approx(-0.7, abs=5e-3)
+
+
+def test_tone_tells_double():
+    time = np.linspace(0, 30e-6, 30001)
+    value = 0.02 * np.sin(2 * np.pi * 2e6 * time)
+    assert abs(measure.tone(time, value, 1e6, 10)) < 1e-4
+    assert abs(measure.tone(time, value, 2e6, 20)) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_tone_needs_the_cycles():
+    time = np.linspace(0, 5e-6, 5001)
+    with pytest.raises(MeasureError):
+        measure.tone(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 10)
+
+
 # Garbled input
 
 @pytest.mark.parametrize("function", [
@@ -226,6 +249,7 @@ def test_fit_of_garbled_data_fails():
     lambda t, v: measure.cutoff(t + 1, v),
     lambda t, v: measure.harmonic_distortion(t, v, 1e5, 1),
     lambda t, v: measure.integrated_noise(t + 1, np.abs(v), 1, 2),
+    lambda t, v: measure.tone(t, v, 1e4, 2),
 ])
 def test_garbled_input_fails(function):
     time = np.linspace(0, 1e-3, 1001)
