@@ -13,3 +13,7 @@ ngspice cuts the truncation-error tolerance trtol from 7 to 1 in any deck that h
 The lock deck sets `xtrtol=3`. The bridges carry only the clock, the master's squared output and the code, so their edge times do not depend on it. One code buffer a bit at the top level now drives all six banks. The deck stops at 105 us, and CI makes one attempt. signoff voids a run whose bench reports a stop of ngspice, even when a second attempt then passes, so a retry in CI cannot help. `make lock-retry CORNER=name` runs a corner with up to three largest steps outside CI.
 
 At tt, on the same deck and the schematic, the lock reached 45.5 us with `xtrtol=7` in the CPU time in which it reached 31.5 us without it. At 7 the tt lock stopped at 47 us with a time step too small at both 20 ns and 19 ns, and at 3 it passed at 19 ns.
+
+## Back to a truncation tolerance of 1
+
+At 3 the lock deck with the drawn core stopped with a time step too small at tt, ss_cold and ff_cold, so it runs at 1 again, as the note on the lock transient's time step records. A lock that reaches its end is worth more than a fast one. With five corners at once the lock took 1402 to 1824 s of transient analysis (bench `tuned`, extracted core, runs build/lock/CORNER), which the bench prints as `lock_cpu_s`.
