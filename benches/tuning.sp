@@ -123,6 +123,8 @@ RLlockb lp_lockb ln_lockb 10k
 save all @n.xbhigh.xm8.nsg13_lv_nmos[vds] @n.xbhigh.xm8.nsg13_lv_nmos[vdss] @n.xbhigh.xm9.nsg13_lv_nmos[vds] @n.xbhigh.xm9.nsg13_lv_nmos[vdss]
 op
 echo "progress: operating point done"
+
+* Keep VMID and the ends of the VTUNE range for the search below
 let vtune_mid = v(vt_mid)
 let vtune_bottom = v(vt_low)
 let vtune_top = v(vt_high)
