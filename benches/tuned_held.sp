@@ -53,7 +53,13 @@ xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 co
 
 .control
 save v(osc) v(outp) v(outn) v(vtune)
+
+* Write the operating point with EN low, the start of the next held deck, and the end, the
+* start of the small-signal deck
+op
+wrnodev held_op.ic
 tran 10n $&tstop 0 $&tmax
+wrnodev held_end.ic
 let output = v(outp) - v(outn)
 wrdata master.txt v(osc)
 wrdata output.txt output

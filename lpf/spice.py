@@ -133,6 +133,44 @@ def write_node_set(path, minutes=10):
     return node_set
 
 
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def read_node_voltages(path):
+    """Node voltages that ngspice's wrnodev wrote, by node name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    voltages = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        try:
+            voltages[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: unread line '{line}'") from None
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def start_from(path, voltages):
+    """Give a deck a node set of the given node voltages, leaving out the nodes that it sets itself."""
+    path = Path(path)
+    text = path.read_text()
+    given = {node.lower() for node in re.findall(r"(?im)^\.nodeset\s+v\(([^)]+)\)", text)}
+    node_set = path.with_name(f"{path.stem}_start.nodeset")
+    node_set.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages.items()
+                                if node.lower() not in given and "#" not in node))
+    lines = text.split("\n")
+    lines.insert(3, f'.include "{node_set.name}"')
+    path.write_text("\n".join(lines))
+    print(f"{path.name}: starting from {len(voltages)} node voltages of an earlier run", file=sys.stderr, flush=True)
+    return path
+
+
 # Circuit files that stand in for the extracted core when the schematic's operating point is solved
 SCHEMATIC_CORE = ("integrator", "limiter", "comparator", "core")
 

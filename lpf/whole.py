@@ -33,13 +33,16 @@ def transient(template, name, folder, header, netlist, parameters, outputs, minu
               start=False):
     """Run a transient deck, again with another largest step when ngspice stops on a time step too small.
 
-    With start set, the operating point starts from the schematic core's solution.
+    With start set, the operating point starts from the schematic core's solution, or from the node
+    voltages that start gives.
     """
     for attempt, step in enumerate(steps):
         fresh(folder, *outputs)
         try:
             deck = spice.deck(template, name, folder, header, netlist, parameters | {"tmax": step})
-            if start:
+            if isinstance(start, dict):
+                deck = spice.start_from(deck, start)
+            elif start:
                 deck = spice.schematic_start(deck, netlist)
             return spice.run_solved(deck, minutes=minutes), attempt + 1
         except spice.SimulationError as error:
@@ -98,9 +101,23 @@ def check_hold(start, vtune, name):
 
 
 def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
-    """Run the held transient with a 100 kHz input; return the master's frequency and the THD."""
-    figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop),
-                           ["master.txt", "output.txt"], start=True)
+    """Run the held transient with a 100 kHz input; return the master's frequency and the THD.
+
+    A held deck starts from the operating point of the last held deck in the folder, where there is
+    one and it converges, and otherwise from the schematic's. The deck writes its own operating point
+    for the next held deck, and the node voltages at its end for the small-signal deck.
+    """
+    earlier = folder / "held_op.ic"
+    start = spice.read_node_voltages(earlier) if earlier.exists() else True
+    parameters = held_parameters(code, vtune, stop)
+    outputs = ["master.txt", "output.txt", earlier.name, "held_end.ic"]
+    try:
+        figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, parameters, outputs, start=start)
+    except spice.OperatingPointError:
+        if start is True:
+            raise
+        print(f"{name}: the earlier operating point gave no start, so starting from the schematic's", flush=True)
+        figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, parameters, outputs, start=True)
     check_hold(spice.need(figures, "vtune_start")[0], vtune, name)
     time, (master,) = measure.read_columns(folder / "master.txt", 1)
     frequency = measure.frequency(time, master, start=time[-1] - 10e-6)
@@ -112,11 +129,15 @@ def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
     return frequency, thd
 
 
-def small_signal(header, netlist, folder, code, vtune):
-    """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
+def small_signal(header, netlist, folder, code, vtune, start=None):
+    """Gain, cutoff, noise and supply rejection with the code and VTUNE held.
+
+    The operating point starts from the node voltages that start gives, or else from the schematic's.
+    """
     fresh(folder, "gain.txt", "noise.txt", "sections.txt")
     deck = spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0))
-    figures = spice.run_solved(spice.schematic_start(deck, netlist))
+    deck = spice.start_from(deck, start) if start else spice.schematic_start(deck, netlist)
+    figures = spice.run_solved(deck)
     check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
     result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db),

@@ -120,3 +120,28 @@ def test_missing_or_garbled_analysis_time_fails(tmp_path):
             spice.analysis_time(log)
     with pytest.raises(spice.SimulationError):
         spice.analysis_time(tmp_path / "absent.log")
+
+
+def test_node_voltages_are_read_from_wrnodev(tmp_path):
+    path = tmp_path / "end.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: t\n.ic v(a) = 1.2\n.ic v(xdut.xcore.x1p) = 0.634512\n")
+    assert spice.read_node_voltages(path) == {"a": 1.2, "xdut.xcore.x1p": 0.634512}
+
+
+def test_missing_or_garbled_node_voltages_fail(tmp_path):
+    path = tmp_path / "end.ic"
+    for text in ("* Intermediate Transient Solution\n", ".ic v(a) = high\n", ".ic v(a) = 1\nv(b) 2\n"):
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            spice.read_node_voltages(path)
+    with pytest.raises(spice.SimulationError):
+        spice.read_node_voltages(tmp_path / "absent.ic")
+
+
+def test_start_keeps_the_decks_own_node_set(tmp_path):
+    deck = tmp_path / "small.sp"
+    deck.write_text('Title\n.include "h"\n.include "n"\n.nodeset v(xdut.xcore.xl_hold)=0.8\n.end\n')
+    spice.start_from(deck, {"XDUT.xcore.xl_hold": 0.5, "vtune": 0.61, "x1#body": 0.1})
+    lines = deck.read_text().splitlines()
+    assert lines[3] == '.include "small_start.nodeset"'
+    assert (tmp_path / "small_start.nodeset").read_text() == ".nodeset v(vtune)=0.61\n"

@@ -18,3 +18,29 @@ The small-signal deck held EN high. With EN high the master's DC state is the un
 ## Result
 
 In the clean-clone CI run of this design, bench `matching` gave figures in 12 of the 16 samples, against 9 before. The held decks of samples 14 and 15 still failed their operating point when run again from the node set. The op-only deck of sample 7 left no solution to take a node set from, and the small-signal deck of sample 10 failed its operating point from the node set too, its transient op stopping with a time step too small. Bench `master_matching` took up the same retry and gave figures in 10 of 16 samples.
+
+## Starts from converged held decks
+
+In the clean-clone CI run with the drawn core (run build/lead/matching4), the held deck of sample 14 failed its operating point at its second trim step even from a node set, and in sample 15 the master stopped at 0.734 V of VTUNE. Bench `matching` now starts its decks from the solutions of held decks that converged, not from a fresh schematic operating point.
+
+| Deck | Starts from |
+|---|---|
+| first held deck of the trim | the schematic core's operating point, as before |
+| each later held deck | the operating point of the last held deck, written by `wrnodev` before its transient, or the schematic's if that fails |
+| small-signal deck | the operating point of the last held deck, at the trimmed VTUNE |
+
+The held deck's operating point holds EN low, as the small-signal deck does, so it is the same DC circuit. Two other starts were tried first (runs build/lock/matching_first and build/lock/matching_second, both stopped early). From the node voltages at the end of the last held transient, where EN is high and the master runs, the second held deck of sample 2 failed its operating point, and in the next trial so did its small-signal deck. From the held deck's operating point the same small-signal deck converged at once (build/lock/s2).
+
+## Result
+
+Bench `matching` at tt with the extracted core (run build/lock/matching) gives figures in 15 of the 16 samples. No deck went on from a transient op. Sample 14 now trims in two steps to 0.6294 V and gives a cutoff of 995.6 kHz.
+
+| Figure | Over the 15 samples |
+|---|---|
+| Trimmed VTUNE | 0.6294 to 0.6738 V |
+| Master against 1 MHz | -0.185 to +0.186 % |
+| Cutoff | 968.3 to 996.0 kHz |
+| DC gain | -0.214 to +0.004 dB |
+| Supply rejection | 56.8 to 74.8 dB |
+
+Sample 15 still gives none. At the idle code 6 its master runs at 883.75 kHz with VTUNE at 0.600 V, so the trim's next step asks for 0.7336 V, and there the master stops. Its held deck converged with VTUNE on its hold, and the master's output stays at 0.965 V from 3 us on. A power-up start of the same deck at 0.7336 V, with the supply ramped from zero and no operating point, also left the master stopped after a burst of 3 us (build/lock/s15, by hand). So this is the master's stop at high VTUNE, which the note on the master's common mode at the top of the range finds at 125 C above about 0.86 V, here reached at 27 C by this sample's mismatch. The bench trims at the fixed idle code, where the search would have picked a lower code and a VTUNE near VMID.
