@@ -44,6 +44,8 @@ In bench `tuning` the spread falls from 3.8 times to 1.66 times, against a windo
 
 The search of bench `tuning` picks a higher code than the whole circuit at tt, ss_cold and ss_hot, because the integrators carry more capacitance than 8 pF times (0.60 + 0.063 code). At ss_hot the whole circuit runs out of bank at code 0 and locks at 0.569 V, where bench `tuning` puts the lock at 0.456 V with code 1. At the whole circuit's VTUNE the slope misses the window at ss_cold (1.143), ss_hot (0.659) and ff_cold (1.332). So a C_nom of 8 pF flatters the row at ss_cold and ss_hot, and a C_nom taken from the drawn integrator would read nearer the loop.
 
+At the three crossings where the fixed 8 pF put Kvco outside the window, the figure at the searched code reads 0.965 MHz/V at ss, 1.32 V, -40 C with slow passives (code 10), 0.871 at ff, 1.08 V, 125 C (code 3) and 0.956 at ss, 1.08 V, 125 C with fast passives (code 2) (bench `tuning` through crossings/crossings.toml, schematic, run build/lock/tuning_crossings). Bench `tuning` at the five corners again gave the figures of the table (run build/lock/tuning).
+
 ## Still open
 
 The `kvco` row stays unmet at ff_cold, and at the whole circuit's lock also at ss_cold and ss_hot. The V to I's slope follows 1/R of its rsil on an IREF floor, so the fraction of Gm per volt still grows at cold.
