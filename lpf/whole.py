@@ -15,6 +15,7 @@ STEPS = ("20n", "19n", "21n")
 LOCK_STEPS = ("19n", "20n", "21n")
 ATTEMPTS = int(os.environ.get("LPF_ATTEMPTS", "1"))
 HOLD_TOLERANCE = 1e-3
+SECTION_BAND = (100e3, 2e6)
 
 # Trim of the master to 1 MHz by VTUNE
 TRIM_TARGET = 1e6
@@ -28,6 +29,7 @@ TRIM_RANGE_MARGIN = 0.25
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
 CLOCK_CROSSING = 1.1e-9
 LOCK_STOP = 106e-6
+LOCK_END = 105e-6
 
 
 def fresh(folder, *names):
@@ -40,13 +42,16 @@ def transient(template, name, folder, header, netlist, parameters, outputs, minu
               start=False):
     """Run a transient deck, again with another largest step when ngspice stops on a time step too small.
 
-    With start set, the operating point starts from the schematic core's solution.
+    With start set, the operating point starts from the schematic core's solution, or from the node
+    voltages that start gives.
     """
     for attempt, step in enumerate(steps):
         fresh(folder, *outputs)
         try:
             deck = spice.deck(template, name, folder, header, netlist, parameters | {"tmax": step})
-            if start:
+            if isinstance(start, dict):
+                deck = spice.start_from(deck, start)
+            elif start:
                 deck = spice.schematic_start(deck, netlist)
             return spice.run_solved(deck, minutes=minutes), attempt + 1
         except spice.SimulationError as error:
@@ -79,7 +84,10 @@ def lock(header, netlist, folder):
     # CI makes one attempt, because signoff voids a run that reports a stop; make lock-retry allows three.
     figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"],
                                   steps=LOCK_STEPS[:ATTEMPTS])
-    enable, supply, done_at, fault = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final")
+    enable, supply, done_at, fault, end = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final", "lock_end")
+    seconds = spice.analysis_time(folder / "lock.log")
+    if end < LOCK_END * (1 - 1e-9):
+        raise spice.SimulationError(f"the lock transient reached {end * 1e6:.3f} us, not {LOCK_END * 1e6:g} us")
     half = 0.5 * spice.supply()
     code = sum(2 ** bit for bit in range(4) if spice.need(figures, f"code{bit}")[0] > half)
     fault = float(fault > half)
@@ -89,6 +97,7 @@ def lock(header, netlist, folder):
         "code": code, "search_fault": fault, "done_us": (done_at - enable) * 1e6,
         "vtune_at_done": figures.get("vtune_at_done", float("nan")), "c1_at_done": figures.get("c1_at_done", float("nan")),
         "vtune_final": final, "lock_us": settle * 1e6, "idd_ma": -supply * 1e3, "lock_attempts": attempts,
+        "lock_end_us": end * 1e6, "lock_cpu_s": seconds,
     }
     return result, code, final
 
@@ -101,9 +110,23 @@ def check_hold(start, vtune, name):
 
 
 def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
-    """Run the held transient with a 100 kHz input; return the master's frequency and the THD."""
-    figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, held_parameters(code, vtune, stop),
-                           ["master.txt", "output.txt"], start=True)
+    """Run the held transient with a 100 kHz input; return the master's frequency and the THD.
+
+    A held deck starts from the operating point of the last held deck in the folder, where there is
+    one and it converges, and otherwise from the schematic's. The deck writes its own operating point
+    for the next held deck, and the node voltages at its end for the small-signal deck.
+    """
+    earlier = folder / "held_op.ic"
+    start = spice.read_node_voltages(earlier) if earlier.exists() else True
+    parameters = held_parameters(code, vtune, stop)
+    outputs = ["master.txt", "output.txt", earlier.name, "held_end.ic"]
+    try:
+        figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, parameters, outputs, start=start)
+    except spice.OperatingPointError:
+        if start is True:
+            raise
+        print(f"{name}: the earlier operating point gave no start, so starting from the schematic's", flush=True)
+        figures, _ = transient("benches/tuned_held.sp", name, folder, header, netlist, parameters, outputs, start=True)
     check_hold(spice.need(figures, "vtune_start")[0], vtune, name)
     time, (master,) = measure.read_columns(folder / "master.txt", 1)
     frequency = measure.frequency(time, master, start=time[-1] - 10e-6)
@@ -115,14 +138,26 @@ def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
     return frequency, thd
 
 
-def small_signal(header, netlist, folder, code, vtune):
-    """Gain, cutoff, noise and supply rejection with the code and VTUNE held."""
-    fresh(folder, "gain.txt", "noise.txt")
+def small_signal(header, netlist, folder, code, vtune, start=None):
+    """Gain, cutoff, noise and supply rejection with the code and VTUNE held.
+
+    The operating point starts from the node voltages that start gives, or else from the schematic's.
+    """
+    fresh(folder, "gain.txt", "noise.txt", "sections.txt")
     deck = spice.deck("benches/tuned_small.sp", "small", folder, header, netlist, held_parameters(code, vtune, 0))
-    figures = spice.run_solved(spice.schematic_start(deck, netlist))
+    deck = spice.start_from(deck, start) if start else spice.schematic_start(deck, netlist)
+    figures = spice.run_solved(deck)
     check_hold(spice.need(figures, "vtune_op")[0], vtune, "small")
     freq, (gain_db,) = measure.read_columns(folder / "gain.txt", 1)
-    result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db)}
+    result = {"dc_gain_db": gain_db[0], "cutoff_hz": measure.cutoff(freq, gain_db),
+              "gain_100k_db": measure.gain_at(freq, gain_db, 100e3) - gain_db[0]}
+
+    # Fit each section from its input to its lowpass node
+    freq, (real1, imag1, real2, imag2) = measure.read_columns(folder / "sections.txt", 4)
+    for number, response in ((1, real1 + 1j * imag1), (2, real2 + 1j * imag2)):
+        f0, q = measure.second_order(freq, response, *SECTION_BAND)
+        result |= {f"section{number}_f0_hz": f0, f"section{number}_q": q}
+
     freq, (density,) = measure.read_columns(folder / "noise.txt", 1)
     result["noise_uv"] = measure.integrated_noise(freq, density, NOISE_START, NOISE_STOP) * 1e6
     supply_gain, signal_gain = spice.need(figures, "supply_gain", "signal_gain")
