@@ -61,8 +61,12 @@ cfault fault 0 10f
 .meas tran fault_final find v(fault) at=104u
 .meas tran t_enable param='tenable'
 
+* Tuning ripple at the output with the pump running and the input at VCM
+.meas tran output_ripple pp par('v(outp)-v(outn)') from=95u to=105u
+.meas tran output_cm_ripple pp par('0.5*(v(outp)+v(outn))') from=95u to=105u
+
 .control
-save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply)
+save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply) v(outp) v(outn)
 * Keep the truncation tolerance of code-model decks at 1. At 3 the lock stopped with a time
 * step too small 1 ns into a CLK edge at tt, ss_cold and ff_cold, and at 1 each corner ran to
 * its end in about 1.5 times the CPU time.
@@ -72,6 +76,7 @@ let lock_end = time[length(time)-1]
 print lock_end
 rusage trantime
 wrdata vtune.txt v(vtune)
+wrdata code.txt v(code0) v(code1) v(code2) v(code3)
 .endc
 
 .end

@@ -82,9 +82,10 @@ def lock(header, netlist, folder):
 
     # Lock with a largest step of 19 ns, since ngspice stopped the lock at 20 ns at tt, ss_hot and ff_cold.
     # CI makes one attempt, because signoff voids a run that reports a stop; make lock-retry allows three.
-    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt"],
+    figures, attempts = transient("benches/tuned_lock.sp", "lock", folder, header, netlist, {}, ["vtune.txt", "code.txt"],
                                   steps=LOCK_STEPS[:ATTEMPTS])
     enable, supply, done_at, fault, end = spice.need(figures, "t_enable", "idd_avg", "t_done", "fault_final", "lock_end")
+    ripple, common_ripple = spice.need(figures, "output_ripple", "output_cm_ripple")
     seconds = spice.analysis_time(folder / "lock.log")
     if end < LOCK_END * (1 - 1e-9):
         raise spice.SimulationError(f"the lock transient reached {end * 1e6:.3f} us, not {LOCK_END * 1e6:g} us")
@@ -98,6 +99,7 @@ def lock(header, netlist, folder):
         "vtune_at_done": figures.get("vtune_at_done", float("nan")), "c1_at_done": figures.get("c1_at_done", float("nan")),
         "vtune_final": final, "lock_us": settle * 1e6, "idd_ma": -supply * 1e3, "lock_attempts": attempts,
         "lock_end_us": end * 1e6, "lock_cpu_s": seconds,
+        "output_ripple_uvpp": ripple * 1e6, "output_cm_ripple_uvpp": common_ripple * 1e6,
     }
     return result, code, final
 
