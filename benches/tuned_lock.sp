@@ -61,10 +61,6 @@ cfault fault 0 10f
 .meas tran fault_final find v(fault) at=104u
 .meas tran t_enable param='tenable'
 
-* Tuning ripple at the output with the pump running and the input at VCM
-.meas tran output_ripple pp par('v(outp)-v(outn)') from=95u to=105u
-.meas tran output_cm_ripple pp par('0.5*(v(outp)+v(outn))') from=95u to=105u
-
 .control
 save v(vtune) v(xdut.c1) v(done) v(fault) v(code0) v(code1) v(code2) v(code3) i(vsupply) v(outp) v(outn)
 * Keep the truncation tolerance of code-model decks at 1. At 3 the lock stopped with a time
@@ -74,6 +70,14 @@ set xtrtol=1
 tran 10n 105u 0 $&tmax
 let lock_end = time[length(time)-1]
 print lock_end
+
+* Measure the tuning ripple at the output
+* Take it from vectors made after the run, since a par() measure names a node that save leaves out.
+let output_differential = v(outp) - v(outn)
+let output_common = 0.5 * (v(outp) + v(outn))
+meas tran output_ripple pp output_differential from=95u to=105u
+meas tran output_cm_ripple pp output_common from=95u to=105u
+
 rusage trantime
 wrdata vtune.txt v(vtune)
 wrdata code.txt v(code0) v(code1) v(code2) v(code3)
