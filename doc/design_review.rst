@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, against the specification and with concrete cases worked at the worst corner. Each row below is a fault that was shown, the fix that the design carries, and the bench or run that shows the fix. A run marked *not yet covered* has no bench in the project yet and stands on the pending list.
+The plan was reviewed before any circuit existed, against the specification and with concrete cases worked at the worst corner. Each row below is a fault that was shown, the fix that the design carries, and the bench or run that shows the fix. A run marked *not yet covered* has no bench in the project yet and stands on the pending list, ``signoff/pending``.
 
 First review
 ------------
@@ -24,17 +24,17 @@ First review
      - A search that starts from the idle code and only sets bits can end at code 7 with the master far too fast at the fast, cold corner.
      - Blocks the cutoff
      - The code is cleared on EN and bit 3 is tried first. Code 6 is used only while EN is low.
-     - Logic bench with master models at known ratios, *not yet covered*
+     - Bench ``logic`` (``tests/logic``) with the master's model at known ratios, the ratios that end at codes 0, 6 and 15 included
    * - 3
      - A one-sided threshold leaves up to a full step plus one count of error, always fast, and the lock takes 123 to 126 us at the slow, hot corner.
      - Blocks the lock time
      - Both clock edges are counted (64 counts nominal) and the bit is kept at a count of 65 or less, which centres the residual.
-     - ``tuned`` lock time; logic bench residual, *not yet covered*
+     - ``tuned`` lock time; bench ``logic`` holds the residual within half a step plus one count and counts both edges
    * - 4
      - The balanced master starts only from round-off in ngspice, 22 to 78 us late, and a missing oscillation read as a slow master ends at code 0.
      - Blocks the lock time and cutoff
      - The core gives a start-up kick at power-up and at EN. A missing oscillation restarts the search and raises ``fault``.
-     - ``master`` start-up from a plain operating point; logic bench with the oscillator stopped, *not yet covered*
+     - ``master`` start-up from a plain operating point; bench ``logic`` with the master stopped and never started, which must restart the search and raise ``fault``
    * - 5
      - The untuned spread left out the resistor's temperature coefficient, so Gm/C runs wider than the bank first planned.
      - Erodes the cutoff margin
@@ -44,7 +44,7 @@ First review
      - Finite cell gain lowers the DC gain and Q, while the master's limiter cancels the same loss, so calibration never sees it.
      - Blocks the DC gain and cutoff
      - Cascoded loads for a Gm/Go of at least 200.
-     - ``gm_cell`` prints ``gm_go``; the model, *not yet covered*
+     - ``gm_cell`` prints ``gm_go``; bench ``model`` carries each cell's Go and holds the model's cutoff to the trimmed slave
    * - 7
      - Several common-mode loops share a node and its load moves with the code, so the loops fight and their crossover spans a wide range.
      - Blocks stability
@@ -54,7 +54,7 @@ First review
      - A master amplitude of 240 to 410 mVpp compresses Gm by 2 to 6 %, and the loop locks the compressed value.
      - Erodes the cutoff margin
      - The amplitude is held at 100 to 170 mVpp.
-     - ``master`` amplitude; ``core_match`` on the drawn core, *not yet covered*
+     - ``master`` amplitude; ``core_match`` in ``signoff/core.toml`` on the drawn core
    * - 9
      - At 1.08 V with a low Kvco the tuning range is only 12 %.
      - Blocks the Gm range rows
@@ -91,8 +91,8 @@ Second review
    * - 13
      - The search finishes cold and the die then warms, or the reverse. Gm then moves by about 35 %, beyond the 20 % that VTUNE can take up, and nothing restarts the search.
      - Loses lock after a temperature change
-     - Not built yet. A window detector on VTUNE is to drop DONE and restart the search near either end of the range.
-     - Runs at 125 C from the code found at -40 C and the reverse, *not yet covered*
+     - A window comparator on VTUNE, ``circuits/vtune_window.sp``, raises OUTSIDE near either end of the range, and ``cap_search`` restarts the search after OUTSIDE has stayed high for 128 clock cycles.
+     - Benches ``vtune_window`` (thresholds) and ``window_cosim`` (restart on transistors), and the window case of bench ``logic``. The runs at 125 C from the code found at -40 C and the reverse, ``make temperature-step``, have not been run again with the restart, *not yet covered*
    * - 14
      - The preset releases at EN while C1 is still charging through R, so the search runs with VTUNE far from VMID and the loop locks at the end of its range.
      - Leaves no tuning range after lock
@@ -141,7 +141,7 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 20
      - CI took 51 minutes, most of it the lock deck at 30 to 35 CPU minutes a corner.
      - Blocks the CI time limit
-     - The lock deck sets ngspice's truncation tolerance for decks with code models to 3 instead of 1, one code buffer a bit drives all banks, the search logic is clocked from a digital source, and the deck stops at 105 us with one attempt in CI.
+     - One code buffer a bit drives all banks, the search logic is clocked from a digital source, and the deck stops at 105 us with one attempt in CI. A truncation tolerance of 3 was tried here and withdrawn (row 26).
      - CI wall time, printed by the run
 
 Drawn core in the whole circuit

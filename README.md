@@ -73,6 +73,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make crossings` | Runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` |
 | `make temperature-step` | Searches the code at -40 C and trims the master at 125 C with it, and the reverse, and writes their section of `doc/crossings.md` (`LOCK=0` takes the code from the search deck alone) |
 | `make lock-retry CORNER=name` | Runs bench `tuned` at one corner with up to three lock attempts |
+| `make model-records CORNER=name` | Fits the model at one corner and writes its long records (cutoff over 1000 mismatch draws, THD against amplitude, output noise density) into `doc/model.md` |
+| `make plots RUN=folder SOURCE=text` | Draws the datasheet's plots from the spec folder of a finished run of `signoff/lpf.toml` |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/core.toml` holds the drawn core to its DRC, LVS and capacitance extraction, and to the row master_slave_match in `signoff/core.limits.toml`.
 
@@ -93,6 +95,7 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | VTUNE | analog | loop filter node, for observation and for holding in test |
 | OSC | out | squared master output, to `cap_search` |
 | CODE0 to CODE3, DONE | in | from `cap_search` |
+| OUTSIDE | out | high while VTUNE is outside its window, to `cap_search` |
 
 ## Layout of the project
 
@@ -102,8 +105,10 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | `layout/` | The Magic script that draws the core, its DRC, extraction and LVS scripts, and the script of its picture |
 | `crossings/` | The configuration of the crossings and the script that runs them |
 | `rtl/` | `cap_search.sv` |
-| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master.py` and `core_match.py` that run several decks or samples |
+| `flow/` | The script that takes `cap_search` through the kit's stock OpenROAD flow |
+| `model/` | The Python model of the filter and the master, and its long records |
+| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master.py`, `model.py` and `core_match.py` that run several decks or samples |
 | `lpf/` | Python measurement code used by the command benches |
 | `signoff/` | The configuration, the specification's locked limits, and the pending list |
-| `tests/` | Unit tests of the measurement code, and planted faults under `tests/faults/` |
-| `doc/` | The design review table and notes on design failures |
+| `tests/` | Unit tests of the measurement code and the model, the logic bench under `tests/logic/`, test inputs under `tests/cases/`, and planted faults under `tests/faults/` |
+| `doc/` | The datasheet, the model's description, the design review table, the crossings, the plots and their script, and notes on design failures |
