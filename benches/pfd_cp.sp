@@ -59,20 +59,16 @@ xpump_down clock_none osc_slow enable done hold held tune_down c1_down nref vdd 
 vmeasure_down tune_down held 0
 xfilter_down tune_down c1_down 0 loop_filter
 
-* Integrate with the trapezoidal rule and shunt every node with 1 Tohm, because with gear
-* the kit's MOS stops here with a too small time step at clock and master edges
-.option method=trap rshunt=1e12
-
 .save v(xslow.reference) v(xslow.down) v(tune_slow) v(c1_slow) v(tune_fast) v(vmid) i(vmeasure_up) i(vmeasure_down) i(vsupply_slow)
 .tran 1n 17.5u
 
 .control
 run
 
-* Divided clock
+* Divided clock, which runs only from DONE at 6 us
 meas tran reference_first when v(xslow.reference)=0.6 rise=3
-meas tran reference_last when v(xslow.reference)=0.6 rise=13
-let ref_hz = 10 / (reference_last - reference_first)
+meas tran reference_last when v(xslow.reference)=0.6 rise=11
+let ref_hz = 8 / (reference_last - reference_first)
 print ref_hz
 
 * Preset level while DONE is low

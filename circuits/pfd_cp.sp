@@ -49,14 +49,14 @@ xclock_buf clock_b clock VDD VSS pfd_inverter
 xenable_inv EN enable_b VDD VSS pfd_inverter
 xenable_buf enable_b enable VDD VSS pfd_inverter
 xdone_inv DONE done_b VDD VSS pfd_inverter
-xdone_buf done_b done VDD VSS pfd_inverter
+xdone_buf done_b done_in VDD VSS pfd_inverter
 xosc_inv OSC osc_in_b VDD VSS pfd_inverter
 xosc_buf osc_in_b osc_in VDD VSS pfd_inverter
 xcclock clock VSS cparasitic c=10f
-xcosc osc VSS cparasitic c=10f
+xcosc osc_gated VSS cparasitic c=10f
 
 * Run the pump only while EN and DONE are high and HOLD is low
-xready done enable ready_b VDD VSS pfd_nand2
+xready done_in enable ready_b VDD VSS pfd_nand2
 xactive ready_b HOLD active VDD VSS pfd_nor2
 xactive_inv active active_b VDD VSS pfd_inverter
 
@@ -71,12 +71,12 @@ xdivider2 divider1 clock clock_b active_b active divider2 divider2_b VDD VSS pfd
 xreference_gate divider1 active reference_b VDD VSS pfd_nand2
 xreference_buf reference_b reference VDD VSS pfd_inverter
 xosc_gate osc_in active osc_b VDD VSS pfd_nand2
-xosc_inv2 osc_b osc VDD VSS pfd_inverter
+xosc_inv2 osc_b osc_gated VDD VSS pfd_inverter
 xcreference reference VSS cparasitic c=10f
 
 * Detect phase and frequency
 xup VDD reference reference_b reset reset_b up up_b VDD VSS pfd_dff
-xdown VDD osc osc_b reset reset_b down down_b VDD VSS pfd_dff
+xdown VDD osc_gated osc_b reset reset_b down down_b VDD VSS pfd_dff
 
 * Reset both after the overlap, and hold reset while the pump is off
 xboth up down both_b VDD VSS pfd_nand2
@@ -111,7 +111,7 @@ xfollow_mirror dump follow_load VDD VDD sg13_lv_pmos w=2u l=1u
 xcdump dump VSS cparasitic c=20f
 
 * Preset VTUNE and C1 to VMID while DONE is low
-xpreset_tune VTUNE VMID done_b done VDD VSS pfd_tgate wn=1u wp=2u
-xpreset_c1 C1 VMID done_b done VDD VSS pfd_tgate wn=4u wp=8u $ settles 60 pF in well under 1 us
+xpreset_tune VTUNE VMID done_b done_in VDD VSS pfd_tgate wn=1u wp=2u
+xpreset_c1 C1 VMID done_b done_in VDD VSS pfd_tgate wn=4u wp=8u $ settles 60 pF in well under 1 us
 
 .ends pfd_cp

@@ -288,3 +288,35 @@ def need(figures, *names):
         if name not in figures:
             raise SimulationError(f"the run printed no {name}")
     return [figures[name] for name in names]
+
+
+def case_collisions(text):
+    """Nodes of each subcircuit spelled in more than one case, which ngspice joins into one node."""
+    collisions = []
+    subcircuit, spellings = None, {}
+    for line in text.splitlines():
+        line = re.split(r"\s\$|;|//", line, maxsplit=1)[0].strip()
+        if not line or line[0] in "*+":
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+
+        # Open and close a subcircuit
+        if keyword == ".subckt":
+            subcircuit, spellings = words[1], {}
+            nodes = words[2:]
+        elif keyword == ".ends":
+            collisions += [(subcircuit, sorted(names)) for names in spellings.values() if len(names) > 1]
+            subcircuit = None
+            continue
+        elif subcircuit is None or keyword[0] not in "xmrcdvi":
+            continue
+        else:
+            # Take the nodes before the first parameter, and drop a subcircuit's or model's name
+            nodes = [word for word in words[1:] if "=" not in word and "(" not in word]
+            nodes = nodes[:-1] if keyword[0] in "xmd" else nodes[:2]
+
+        for node in nodes:
+            if "=" not in node:
+                spellings.setdefault(node.lower(), set()).add(node)
+    return collisions

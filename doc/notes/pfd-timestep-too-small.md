@@ -11,3 +11,9 @@ The bench holds four copies of the block on one clock, one NREF line and one mas
 ## Fix
 
 The bench sets `.option method=trap rshunt=1e12`, which passed where gear failed at tt. It also drives the clock through 1 kohm into a 1 pF line, for edges of about 2 ns without the corners of a ramp. That passes at tt. At ff_hot it still stops at 16.5 us on the NREF line. With 1 pF on NREF, ff_hot passed and tt stopped at 6.2 us, so the bench keeps 200 fF and ff_hot stays open. A whole-circuit deck that stops in the same way can take the same options.
+
+## Later cause
+
+The stops came from a fault in the block, not from the simulator. Two inner nodes of `pfd_cp` were spelled like its DONE and OSC ports in lower case, so each input was driven back by its own buffers (doc/notes/pfd-inputs-driven-back.md), and the three copies on the slow master's line fought each other through their latches at every edge. With the nodes renamed, the bench runs to its end at all five corners with gear, the default tolerances and one NREF line (bench pfd_cp, schematic), and the trapezoidal rule and the shunt are gone from the bench.
+
+The divider is held in reset until DONE, so the bench now counts eight reference periods from the third edge after DONE.
