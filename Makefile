@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step model-records plots
+.PHONY: all python rtl sim lock-retry test unit signoff pending clean layout layout-reduced layout-check layout-picture crossings temperature-step model-records loop-margin plots
 
 all: rtl
 
@@ -100,6 +100,10 @@ layout-check: layout
 PYTHON_EXE ?= python3
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/core.gds doc/core_layout.png 900
+
+# Write the tuning loop's phase margin into doc/model.md from a finished signoff run, outside CI
+loop-margin: python
+	$(PYTHON) -m model.margin $(RUN) "$(SOURCE)"
 
 # Draw the datasheet's plots from a finished signoff run of signoff/lpf.toml and the model it fitted
 RUN ?= spec

@@ -122,3 +122,9 @@ The model adds each cell's output noise current, fitted as white and flicker par
 Integrated from 10 Hz to 1 MHz, the model gives 170.3 uVrms.
 
 <!-- records end -->
+
+## Tuning loop margin
+
+<!-- margin start -->
+Not yet written. Run `make loop-margin RUN=spec` after a signoff run.
+<!-- margin end -->
