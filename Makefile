@@ -103,10 +103,11 @@ layout-picture: layout
 
 # Write the tuning loop's phase margin into doc/model.md from a finished signoff run, outside CI
 loop-margin: python
-	$(PYTHON) -m model.margin $(RUN) "$(SOURCE)"
+	$(PYTHON) -m model.margin $(RUN) $(PUMP_RUN) "$(SOURCE)"
 
 # Draw the datasheet's plots from a finished signoff run of signoff/lpf.toml and the model it fitted
 RUN ?= spec
+PUMP_RUN ?= $(RUN)
 SOURCE ?= signoff run of signoff/lpf.toml
 plots: python
 	$(PYTHON) doc/plots.py $(RUN) "$(SOURCE)"

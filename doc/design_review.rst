@@ -64,7 +64,7 @@ First review
      - The loop's phase margin falls to 43 degrees at the ends of the Kvco spread with the first loop filter.
      - Erodes stability
      - R = 160 kohm, C1 = 60 pF, C2 = 2 pF.
-     - ``tuned`` lock transient; the model's loop margin, *not yet covered*
+     - ``tuned`` lock transient, and the model's phase margin in ``model/loop.py`` with Kvco from ``tuning`` and the pump current from ``pfd_cp`` at each corner (``make loop-margin``, written into ``doc/model.md``)
    * - 11
      - Flicker noise of small pairs and loads gives about 319 uVrms.
      - Blocks the noise row
@@ -203,7 +203,7 @@ Held on the design with the drawn core in every bench, after a clean-clone run o
      - The lock deck stopped with a time step too small at tt (98.50 us), ss_cold (56.50 us) and ff_cold (57.25 us), each within 1 ns of a CLK edge, and at ss_hot it lost its master after DONE. The stops came after the deck's truncation tolerance had been raised from 1 to 3 to save CPU time. function_tt, met at the first landing, went back on the pending list.
      - Blocks function_tt and every held row at four corners
      - The lock deck runs at a truncation tolerance of 1 and may take up to 45 CPU minutes a corner. Bench ``tuned`` prints the time that the lock deck reached and its CPU time.
-     - ``tuned`` runs its lock deck to its end at every corner, and function_tt is met in CI
+     - ``tuned`` runs its lock deck to its end at every corner, and function_tt is met in CI. In the clean-clone CI run of commit 90ff34a the lock reached 105 us at all five corners in 1858 to 2897 s of analysis. At ss_hot the master's common mode ran away after DONE and the master stopped (row 25, doc/notes/lock-ss-hot-master-dies.md). The detector's inner DONE and OSC nodes, which ngspice had joined to its ports, were renamed first (doc/notes/pfd-inputs-driven-back.md), and ``tests/test_netlists.py`` fails any circuit that spells a node in two cases.
    * - 27
      - At ff_hot the slave's cutoff is 919.5 kHz while the held master runs within 0.39 % of 1 MHz. An off bank switch leaks at hot, so its bottom plate settles on VSS, where its conductance is its leakage over kT/q (3.2 uS for bit 3 at ff, 125 C). In series with the off capacitor that is a loss above about 64 kHz, which lowers both sections' Q. The master's amplitude loop cancels the same loss, so the tuning never sees it.
      - Blocks the cutoff at ff_hot
@@ -218,7 +218,7 @@ Held on the design with the drawn core in every bench, after a clean-clone run o
      - Operating points still failed over mismatch, in 6 of 16 samples of ``master_matching`` even from a node set, and in the held deck of ``matching`` sample 14.
      - Blocks every mismatch row
      - The master deck starts from a power-up transient with the supply ramped from zero, as the master starts on silicon. Each small-signal deck of ``matching`` starts from a node set taken at the end of its held transient.
-     - ``master_matching`` and ``matching`` give a figure for 16 of 16 samples
+     - ``master_matching`` and ``matching`` give a figure for 16 of 16 samples. In the clean-clone CI run of commit 90ff34a ``master_matching`` gave 16 of 16 and ``matching`` 15 of 16, since the held deck of sample 15 failed its operating point. That sample stays on the pending list.
    * - 30
      - The drawn core covers 1.219 mm2, most of it empty, and its wiring puts about 1.22 pF on each integrator node, which the slave copies with a metal comb. The script that draws it routes every net on a bus line and channel tracks.
      - Erodes the master-slave match and the area

@@ -74,9 +74,9 @@ def lock(run, source, path, corner="tt"):
     half = 0.5 * max(bit.max() for bit in bits)
     code = sum((bit > half).astype(int) << k for k, bit in enumerate(bits))
 
-    fig, axes = figure(f"Lock from EN at {corner}", source)
+    fig, axes = figure(f"Search and lock at {corner}, EN at 6 us", source)
     axes.plot(time * 1e6, vtune, color="C0")
-    axes.set_xlabel("Time (us)")
+    axes.set_xlabel("Time from the start of the supply ramp (us)")
     axes.set_ylabel("VTUNE (V)", color="C0")
     twin = axes.twinx()
     twin.step(code_time * 1e6, code, where="post", color="C1")

@@ -79,7 +79,7 @@ def test_margin_record_reads_each_corner(tmp_path):
         write_corner(tmp_path, corner)
     document = tmp_path / "model.md"
     document.write_text(f"# Model\n\n{margin.START}\nformer record\n{margin.END}\n")
-    margin.write(tmp_path, "a test run", document)
+    margin.write(tmp_path, tmp_path, "a test run", document)
     text = document.read_text()
     assert "former record" not in text
     assert text.count("| 1.035 MHz/V | 2.466 uA |") == len(margin.CORNERS)
@@ -90,7 +90,7 @@ def test_margin_record_without_a_figure_fails(tmp_path):
         write_corner(tmp_path, corner)
     (tmp_path / "pfd_cp" / "ss_hot" / "run.log").write_text("icp_up_ua = 2.3\nicp_dn_ua = garbled\n")
     with pytest.raises(margin.RecordError):
-        margin.table(tmp_path)
+        margin.table(tmp_path, tmp_path)
     (tmp_path / "tuning" / "tt" / "run.log").unlink()
     with pytest.raises(margin.RecordError):
-        margin.table(tmp_path)
+        margin.table(tmp_path, tmp_path)

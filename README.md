@@ -17,24 +17,27 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which runs `signoff run signoff/lpf.toml`) of this design. In benches `tuned`, `matching` and `master` the master, the first slave integrator and the limiter are the drawn core's reduced extraction, and the rest of the filter is schematic. Benches `untuned`, `tuning` and `gm_cell` run the schematic alone. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from its second pair of decks, with the searched code and the locked VTUNE held.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-up sequence, the results by corner and over mismatch, the model's figures and the plots. Every figure below comes from the clean-clone CI run of commit 90ff34a (`.ci/run`, which runs `signoff run signoff/lpf.toml`). In benches `tuned`, `matching`, `master` and `model` the master, the first slave integrator, the limiter and the comparator are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from decks with the searched code and the locked VTUNE held.
 
 | Row | Limit | Figure | Corners without a figure | Bench |
 |---|---|---|---|---|
-| Cutoff after calibration | 940 to 1060 kHz | 919.5 kHz at ff_hot | tt, ss_cold, ss_hot, ff_cold | `tuned` |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 65.3 us at ff_hot | tt, ss_cold, ss_hot, ff_cold | `tuned` |
-| DC gain | 0 +- 0.5 dB | +0.072 dB at ff_hot | as above | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -45.3 dB at ff_hot | as above | `tuned` |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 208.5 uVrms at ff_hot, estimated from .noise | as above | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | none | tt | `tuned` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 968.3 to 996.0 kHz over 14 samples | samples 14 and 15 | `matching` |
-| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.214 to +0.004 dB over 14 samples | samples 14 and 15 | `matching` |
+| Cutoff after calibration | 940 to 1060 kHz | 977.2 to 991.6 kHz, and 918.8 kHz at ff_hot | ss_hot | `tuned` |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 40.9 to 66.5 us | ss_hot | `tuned` |
+| DC gain | 0 +- 0.5 dB | -0.126 to +0.072 dB | ss_hot | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.7 to -44.9 dB | ss_hot | `tuned` |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 129.8 to 208.5 uVrms, estimated from .noise | ss_hot | `tuned` |
+| Supply current, IREF included | at most 1.0 mA | 0.512 mA at tt | | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 965.8 to 994.0 kHz over 15 samples | sample 15 | `matching` |
+| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.215 to +0.005 dB over 15 samples | sample 15 | `matching` |
+| Model against the transistors' cutoff | at most 2 % | -1.225 to -0.014 % | | `model` |
 | Cutoff before calibration (reported) | none | 946.8 kHz at tt, code 6 | | `untuned` |
 | Gm change over the VTUNE range | at least -15 % and +15 % | -20.9 % and +17.5 % at the worst corners | | `tuning` |
 | CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold | | `gm_cell` |
 | Master start-up | at most 10 us | 2.65 us at ss_hot | | `master` |
+| Search logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | | `logic` |
+| Search logic flow | 0 violations, slack at least 0 | 0, setup 74.397 ns, hold 0.092 ns | | `flow` |
 
-ngspice stops the lock transient with a time step too small at tt (98.50 us), ss_cold (56.50 us) and ff_cold (57.25 us), so those corners give no held figures. At ss_hot the master stopped oscillating after DONE, VTUNE ran to 1.068 V and the held deck found no oscillation. ff_hot searched code 3, locked and gives the figures above, its cutoff 2.2 % below the limit. In the mismatch run the held deck of sample 14 failed its operating point, and in sample 15 the master stopped at 0.734 V of VTUNE during the trim. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason.
+The lock transient ran to its end at all five corners. At ff_hot the cutoff misses its limit because the bank's off switches leak at 125 C. At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop did not lock and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). In sample 15 of bench `matching` the held deck's operating point failed. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason, and each waits for the folded-cascode gm cell.
 
 ## Drawn core
 
@@ -74,6 +77,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code 
 | `make temperature-step` | Searches the code at -40 C and trims the master at 125 C with it, and the reverse, and writes their section of `doc/crossings.md` (`LOCK=0` takes the code from the search deck alone) |
 | `make lock-retry CORNER=name` | Runs bench `tuned` at one corner with up to three lock attempts |
 | `make model-records CORNER=name` | Fits the model at one corner and writes its long records (cutoff over 1000 mismatch draws, THD against amplitude, output noise density) into `doc/model.md` |
+| `make loop-margin RUN=folder PUMP_RUN=folder SOURCE=text` | Writes the tuning loop's phase margin at each corner into `doc/model.md`, with Kvco from bench `tuning` in RUN and the pump current from bench `pfd_cp` in PUMP_RUN (`signoff run` leaves `pfd_cp` out, as no row uses it) |
 | `make plots RUN=folder SOURCE=text` | Draws the datasheet's plots from the spec folder of a finished run of `signoff/lpf.toml` |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow and fast corners of process, supply and temperature and holds each figure to the specification's limits in `signoff/lpf.limits.toml`, and to the project's own budget rows in `signoff/lpf.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. `signoff/core.toml` holds the drawn core to its DRC, LVS and capacitance extraction, and to the row master_slave_match in `signoff/core.limits.toml`.

@@ -126,5 +126,13 @@ Integrated from 10 Hz to 1 MHz, the model gives 170.3 uVrms.
 ## Tuning loop margin
 
 <!-- margin start -->
-Not yet written. Run `make loop-margin RUN=spec` after a signoff run.
+Every figure in this section comes from the model in `model/loop.py`, with Kvco from bench `tuning` and the pump current, the mean of UP and DN, from bench `pfd_cp`, both on the schematic, from the clean-clone CI run of commit 90ff34a (Kvco) and runs of `signoff sim signoff/lpf.toml pfd_cp` at each corner on the same circuits (pump current). `model/margin.py` wrote it, and `make loop-margin` runs it. The filter is 160 kohm in series with 60 pF, with 2 pF across both, and the detector counts as a delay of half a reference period. The worst margin is the lowest over the eight combinations of the three passives at 10 % from nominal.
+
+| Corner | Kvco | Pump current | Crossover | Margin | Worst margin | Crossover span |
+|---|---|---|---|---|---|---|
+| tt | 1.035 MHz/V | 2.466 uA | 64.4 kHz | 56.8 deg | 53.8 deg | 58.5 to 70.4 kHz |
+| ss_cold | 1.070 MHz/V | 2.038 uA | 55.7 kHz | 57.2 deg | 53.4 deg | 50.7 to 60.9 kHz |
+| ff_hot | 0.898 MHz/V | 2.789 uA | 63.3 kHz | 56.9 deg | 53.8 deg | 57.5 to 69.2 kHz |
+| ss_hot | 0.786 MHz/V | 2.319 uA | 47.4 kHz | 56.9 deg | 52.3 deg | 43.2 to 51.7 kHz |
+| ff_cold | 1.303 MHz/V | 2.719 uA | 87.6 kHz | 53.8 deg | 50.5 deg | 79.4 to 95.9 kHz |
 <!-- margin end -->

@@ -17,3 +17,7 @@ At tt, on the same deck and the schematic, the lock reached 45.5 us with `xtrtol
 ## Back to a truncation tolerance of 1
 
 At 3 the lock deck with the drawn core stopped with a time step too small at tt, ss_cold and ff_cold, so it runs at 1 again, as the note on the lock transient's time step records. A lock that reaches its end is worth more than a fast one. With five corners at once the lock took 1402 to 1824 s of transient analysis (bench `tuned`, extracted core, runs build/lock/CORNER), which the bench prints as `lock_cpu_s`.
+
+## After the detector's nodes were renamed
+
+In the clean-clone CI run of commit 90ff34a, with the detector no longer driving its own DONE and OSC inputs, the lock took 2790 s at tt, 2797 s at ss_cold, 2706 s at ff_hot, 1858 s at ss_hot and 2897 s at ff_cold, beside the rest of CI on 8 cores. Three corners ran past the 45 CPU minutes (2700 s) that the lock deck may take. The same ss_hot deck, run by hand beside fewer jobs, took 1641 s against the 1858 s in CI, so part of the rise is the load of the machine. Why the other corners rose from 1402 to 1824 s before the change was not found. That whole CI run took 98 minutes, of which the planted faults took 28, most of it bench `model` at five corners on two jobs.
