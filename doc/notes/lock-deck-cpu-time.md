@@ -21,3 +21,5 @@ At 3 the lock deck with the drawn core stopped with a time step too small at tt,
 ## After the detector's nodes were renamed
 
 In the clean-clone CI run of commit 90ff34a, with the detector no longer driving its own DONE and OSC inputs, the lock took 2790 s at tt, 2797 s at ss_cold, 2706 s at ff_hot, 1858 s at ss_hot and 2897 s at ff_cold, beside the rest of CI on 8 cores. Three corners ran past the 45 CPU minutes (2700 s) that the lock deck may take. The same ss_hot deck, run by hand beside fewer jobs, took 1641 s against the 1858 s in CI, so part of the rise is the load of the machine. Why the other corners rose from 1402 to 1824 s before the change was not found. That whole CI run took 98 minutes, of which the planted faults took 28, most of it bench `model` at five corners on two jobs.
+
+A second clean-clone CI run, of commit 2e31854, had five block benches at the lowest priority beside it on the one core that CI leaves free. Its lock decks took 3557 to 3781 s and its spec phase 89 minutes against 69, with the same figures. The lock deck's time therefore depends strongly on what else runs on the machine, and CI at about 98 minutes unloaded has too little margin against its 100. A cut of the lock deck's time, or of the 28 minutes that the planted fault in bench `model` takes on two jobs, comes before more benches are added.
