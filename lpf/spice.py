@@ -257,8 +257,13 @@ def run(path, minutes=30):
     check(done.stdout + done.stderr, path.name, log)
     if done.returncode != 0:
         raise SimulationError(f"{path.name} exited with {done.returncode}; see {log}")
+    return printed_figures(done.stdout)
+
+
+def printed_figures(text):
+    """Figures that a deck printed as name = number, by lower-case name."""
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         if match := FIGURE.match(line):
             figures[match[1].lower()] = float(match[2])
     return figures

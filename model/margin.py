@@ -22,12 +22,7 @@ def figures(log):
     path = Path(log)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = spice.FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return spice.printed_figures(path.read_text(errors="replace"))
 
 
 def corner_figures(run, pump_run, corner):
