@@ -86,8 +86,9 @@ def main():
         code = equations.search(lambda trial: equations.master_frequency(untuned, trial))
         print(f"model: searched code {code}", file=sys.stderr, flush=True)
 
-        # Trim the transistors' master to 1 MHz at that code, then measure their slave
-        vtune, trimmed_hz = whole.trim(header, netlist, folder, code)
+        # Trim the transistors' master to 1 MHz at that code, from the model's master at VMID, then measure their slave
+        predicted_hz = equations.master_frequency(untuned, code)
+        vtune, trimmed_hz = whole.trim(header, netlist, folder, code, predicted_hz)
         slave = whole.small_signal(header, netlist, folder, code, vtune)
 
         # Fit the model at the trimmed VTUNE and code, its limiter load to the trimmed master
@@ -122,6 +123,7 @@ def main():
             "code": code,
             "vtune": vtune,
             "master_untuned_hz": untuned_hz,
+            "model_master_predicted_hz": predicted_hz,
             "master_amplitude_mvpp": amplitude_mvpp,
             "master_trim_hz": trimmed_hz,
             "slave_cutoff_hz": slave["cutoff_hz"],

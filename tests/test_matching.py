@@ -61,3 +61,19 @@ def test_trim_follows_a_falling_law(monkeypatch, bench):
     master(monkeypatch, bench, lambda vtune: 1.02e6 - 0.8e6 * (vtune - 0.6))
     vtune, frequency = bench.whole.trim("h", "n", "f", 6)
     assert vtune == pytest.approx(0.625, abs=2e-3)
+
+
+def test_trim_takes_a_predicted_first_point(monkeypatch, bench):
+    calls = master(monkeypatch, bench, lambda vtune: 1.027e6 + 1.026e6 * (vtune - 0.6))
+    vtune, frequency = bench.whole.trim("h", "n", "f", 5, predicted=1.027e6)
+    assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
+    assert calls[0] == pytest.approx(0.6 - 0.027e6 / bench.whole.TRIM_KVCO)
+    assert len(calls) == 2
+
+
+def test_trim_ends_only_on_a_held_transient(monkeypatch, bench):
+    calls = master(monkeypatch, bench, lambda vtune: 1.01e6 + 1.0e6 * (vtune - 0.6))
+    vtune, frequency = bench.whole.trim("h", "n", "f", 5, predicted=1e6)
+    assert calls[0] == pytest.approx(0.6)
+    assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
+    assert len(calls) >= 2
