@@ -64,7 +64,7 @@ def test_trim_follows_a_falling_law(monkeypatch, bench):
 
 
 def test_trim_takes_a_predicted_first_point(monkeypatch, bench):
-    calls = master(monkeypatch, bench, lambda vtune: 1.027e6 + 1.026e6 * (vtune - 0.6))
+    calls = master(monkeypatch, bench, lambda vtune: 1.03e6 + 0.9e6 * (vtune - 0.6))
     vtune, frequency = bench.whole.trim("h", "n", "f", 5, predicted=1.027e6)
     assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
     assert calls[0] == pytest.approx(0.6 - 0.027e6 / bench.whole.TRIM_KVCO)
