@@ -170,13 +170,13 @@ def small_signal(header, netlist, folder, code, vtune, start=None):
 def trim(header, netlist, folder, code, predicted=None):
     """Find the VTUNE that puts the master at 1 MHz: a first step from the nominal Kvco, then secant steps.
 
-    With predicted, the master's frequency at VMID from a model, the trim takes that as its first
-    point in place of a held transient. Only a held transient can end the trim.
+    With predicted, the master's frequency at VMID from a model, the first held transient starts one
+    nominal Kvco step from VMID. The secant steps use held transients alone, since a model that is
+    1 % off at VMID turned the first secant step the wrong way at ss_hot.
     """
     points = []
     vtune = 0.5 * spice.supply()
     if predicted is not None:
-        points.append((vtune, predicted))
         print(f"trim: vtune {vtune:.4f} V predicted at {predicted / 1e3:.2f} kHz", file=sys.stderr, flush=True)
         vtune += (TRIM_TARGET - predicted) / TRIM_KVCO
     for trial in range(TRIM_TRIALS + 1):
@@ -187,7 +187,7 @@ def trim(header, netlist, folder, code, predicted=None):
         print(f"trim: vtune {vtune:.4f} V gives {frequency / 1e3:.2f} kHz", file=sys.stderr, flush=True)
         if abs(frequency / TRIM_TARGET - 1) < TRIM_TOLERANCE:
             return vtune, frequency
-        if len(points) == 1 or points[-2][0] == vtune:
+        if len(points) == 1:
             vtune += (TRIM_TARGET - frequency) / TRIM_KVCO
             continue
         (v0, f0), (v1, f1) = points[-2:]

@@ -63,12 +63,21 @@ def test_trim_follows_a_falling_law(monkeypatch, bench):
     assert vtune == pytest.approx(0.625, abs=2e-3)
 
 
-def test_trim_takes_a_predicted_first_point(monkeypatch, bench):
+
+def test_trim_starts_from_a_predicted_frequency(monkeypatch, bench):
     calls = master(monkeypatch, bench, lambda vtune: 1.03e6 + 0.9e6 * (vtune - 0.6))
     vtune, frequency = bench.whole.trim("h", "n", "f", 5, predicted=1.027e6)
     assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
     assert calls[0] == pytest.approx(0.6 - 0.027e6 / bench.whole.TRIM_KVCO)
     assert len(calls) == 2
+
+
+def test_trim_steps_the_right_way_from_a_wrong_prediction(monkeypatch, bench):
+    calls = master(monkeypatch, bench, lambda vtune: 0.98e6 + 0.786e6 * (vtune - 0.6))
+    vtune, frequency = bench.whole.trim("h", "n", "f", 0, predicted=0.995e6)
+    assert frequency == pytest.approx(1e6, rel=bench.whole.TRIM_TOLERANCE)
+    assert calls[1] > calls[0]
+    assert len(calls) <= 3
 
 
 def test_trim_ends_only_on_a_held_transient(monkeypatch, bench):

@@ -23,3 +23,15 @@ At 3 the lock deck with the drawn core stopped with a time step too small at tt,
 In the clean-clone CI run of commit 90ff34a, with the detector no longer driving its own DONE and OSC inputs, the lock took 2790 s at tt, 2797 s at ss_cold, 2706 s at ff_hot, 1858 s at ss_hot and 2897 s at ff_cold, beside the rest of CI on 8 cores. Three corners ran past the 45 CPU minutes (2700 s) that the lock deck may take. The same ss_hot deck, run by hand beside fewer jobs, took 1641 s against the 1858 s in CI, so part of the rise is the load of the machine. Why the other corners rose from 1402 to 1824 s before the change was not found. That whole CI run took 98 minutes, of which the planted faults took 28, most of it bench `model` at five corners on two jobs.
 
 A second clean-clone CI run, of commit 2e31854, had five block benches at the lowest priority beside it on the one core that CI leaves free. Its lock decks took 3557 to 3781 s and its spec phase 89 minutes against 69, with the same figures. The lock deck's time therefore depends strongly on what else runs on the machine, and CI at about 98 minutes unloaded has too little margin against its 100. A cut of the lock deck's time, or of the 28 minutes that the planted fault in bench `model` takes on two jobs, comes before more benches are added.
+
+## Where the lock deck spends its time points
+
+Bench `tuned` at tt alone (`signoff sim signoff/lpf.toml tuned --corner tt`, commit b53ddb6, extracted core, one to eight other ngspice runs beside it) took 3225 s of transient analysis for the lock and 828 s for the held deck, 68 minutes in all, with the figures of the CI run of commit 90ff34a. So the lock deck's time is mostly its own and not the machine's load.
+
+The lock deck wrote 120,697 time points over 105 us, about 1000 a microsecond before DONE and 1200 to 1360 after. Each CLK edge costs about 74 points, most of them steps of 10 to 70 ps in the detector's clock buffers, and there are eight a microsecond whether the pump runs or not. Each edge of the master's comparator costs about 100 points in the same way. After DONE the divider, the detector and the pump add their own edges. The tolerances that set these steps stay as they are.
+
+Gating CLK at the detector's input with the pump's enable would remove most of the clock's points before DONE, about 15 % of the deck, and save the divider's power during the search. It changes `pfd_cp` and needs a lock run at every corner, so it waits for the next change of the detector.
+
+## Cuts made
+
+Bench `model` now takes the master's frequency at VMID from the model, where it ran a held transient for it, and starts its trim one nominal Kvco step from there. At tt this took two held transients in place of three and cut the bench from 706 s to 523 s (runs build/model_tt and build/model_tt2). The planted fault in bench `model` reruns that bench at five corners on two jobs, so the cut counts there too.
