@@ -57,8 +57,8 @@ At EN the core kicks the master into oscillation, and `cap_search` sets code 0 a
 
 | Event | Time from EN |
 |---|---|
-| DONE | 37.3 us at ff_cold to 53.8 us at ss_hot |
-| VTUNE within 1 % of its final value | 40.9 us at ff_cold to 66.5 us at tt, none at ss_hot (see Results) |
+| DONE | 37.3 us at ff_cold to 53.8 us at ss_hot (extracted core), 35.8 us to 50.8 us (schematic) |
+| VTUNE within 1 % of its final value | 40.9 us at ff_cold to 66.5 us at tt, none at ss_hot (extracted core), 53.0 us at ff_cold to 88.0 us at ss_hot (schematic) |
 
 Keep HOLD low in normal operation. While the pump acts, each comparison of the master with the reference puts a small ripple on VTUNE that reaches the output through every gm cell's bias. With INP and INN at VCM, the output shows the ripple below over the lock deck's last 10 us (95 us to 105 us after the start), with the loop locked.
 
@@ -95,24 +95,28 @@ The tuning loop's phase margin, from the model with each corner's Kvco and pump 
 
 ## Results
 
-Every figure in this section comes from the clean-clone CI run of commit 90ff34a (`.ci/run`). Each column runs the drawn core's reduced extraction (the master, the first slave integrator, the limiter and the comparator) with the rest of the filter on the schematic. The whole filter on the schematic alone was not run with this revision's detector, so the table has no schematic column. The benches run the whole circuit at transistor level with `cap_search` in Icarus through d_cosim. The held figures come from decks with the searched code and the locked VTUNE held. The noise is estimated from `.noise` with the tuning held, since ngspice's devices are silent in transient.
+The extracted-core columns (ext.) come from the clean-clone CI run of commit 90ff34a (`.ci/run`). They run the drawn core's reduced extraction (the master, the first slave integrator, the limiter and the comparator) with the rest of the filter on the schematic. The schematic columns (sch.) come from `signoff sim signoff/lpf.toml tuned --schematic` at the five corners at commit d982812, whose circuits are those of 90ff34a. The benches run the whole circuit at transistor level with `cap_search` in Icarus through d_cosim. The held figures come from decks with the searched code and the locked VTUNE held. The noise is estimated from `.noise` with the tuning held, since ngspice's devices are silent in transient.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| Searched code | | 5 | 6 | 3 | 0 | 13 |
-| Cutoff after calibration | 940 to 1060 kHz | 979.9 kHz | 977.2 kHz | 918.8 kHz, missed | none | 991.6 kHz |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 66.5 us | 65.3 us | 58.3 us | none | 40.9 us |
-| DC gain | 0 +- 0.5 dB | -0.103 dB | -0.126 dB | +0.072 dB | none | -0.120 dB |
-| Gain at 100 kHz against DC | | -0.002 dB | -0.010 dB | -0.548 dB | none | -0.002 dB |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.7 dB | -48.9 dB | -45.2 dB | none | -44.9 dB |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 170.0 uVrms | 142.8 uVrms | 208.5 uVrms | none | 129.8 uVrms |
-| Supply current, IREF included | at most 1.0 mA | 0.512 mA | 0.482 mA | 0.554 mA | | 0.586 mA |
-| PSR at 100 kHz | | 69.4 dB | 71.7 dB | 67.7 dB | none | 71.6 dB |
-| Held master against 1 MHz | | -0.049 % | -0.039 % | -0.053 % | none | -0.033 % |
+| Row | Limit | tt sch. | tt ext. | ss_cold sch. | ss_cold ext. | ff_hot sch. | ff_hot ext. | ss_hot sch. | ss_hot ext. | ff_cold sch. | ff_cold ext. |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Searched code | | 6 | 5 | 7 | 6 | 4 | 3 | 0 | 0 | 14 | 13 |
+| Cutoff after calibration | 940 to 1060 kHz | 1000.5 kHz | 979.9 kHz | 995.7 kHz | 977.2 kHz | 948.6 kHz | 918.8 kHz, missed | 996.9 kHz | none | 1003.6 kHz | 991.6 kHz |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 60.8 us | 66.5 us | 62.3 us | 65.3 us | 67.8 us | 58.3 us | 88.0 us | none | 53.0 us | 40.9 us |
+| DC gain | 0 +- 0.5 dB | -0.052 dB | -0.103 dB | -0.034 dB | -0.126 dB | +0.061 dB | +0.072 dB | -0.108 dB | none | -0.043 dB | -0.120 dB |
+| Gain at 100 kHz against DC | | -0.001 dB | -0.002 dB | -0.007 dB | -0.010 dB | -0.496 dB | -0.548 dB | -0.012 dB | none | -0.001 dB | -0.002 dB |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.9 dB | -49.7 dB | -49.1 dB | -48.9 dB | -45.7 dB | -45.2 dB | -52.3 dB | none | -44.9 dB | -44.9 dB |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 170.3 uVrms | 170.0 uVrms | 143.1 uVrms | 142.8 uVrms | 209.4 uVrms | 208.5 uVrms | 233.2 uVrms | none | 130.0 uVrms | 129.8 uVrms |
+| Supply current, IREF included | at most 1.0 mA | 0.518 mA | 0.512 mA | 0.487 mA | 0.482 mA | 0.565 mA | 0.554 mA | 0.442 mA | | 0.589 mA | 0.586 mA |
+| PSR at 100 kHz | | see below | 69.4 dB | see below | 71.7 dB | see below | 67.7 dB | see below | none | see below | 71.6 dB |
+| Held master against 1 MHz | | -0.030 % | -0.049 % | -0.029 % | -0.039 % | -0.078 % | -0.053 % | -0.085 % | none | -0.025 % | -0.033 % |
+
+The schematic is exactly symmetric, so its PSR reads 182 to 201 dB and its differential ripple under 0.001 uVpp. Neither is a figure of the circuit, and only the extracted core gives them.
+
+The extracted core searches one code below the schematic at every corner but ss_hot, because its wiring adds capacitance to the master's nodes.
 
 The specification bounds the supply current at tt only. The lock transient ran 105 us at every corner with no time step too small.
 
-At ff_hot the cutoff misses its limit because the bank's off switches conduct their leakage at zero Vds, which lowers the Q of both sections in the slave and not in the master (doc/notes/model-agreement-ff-hot.md). At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop never locked and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). Both wait for the folded-cascode gm cell, its CMFB and the bank's off switches at a negative Vgs. At ss_hot, bench `model` in the same run holds the master at 1 MHz by VTUNE instead of locking it, and its trimmed slave gives a cutoff of 963.4 kHz, a DC gain of -0.123 dB and 231.1 uVrms of noise.
+At ff_hot the cutoff misses its limit because the bank's off switches conduct their leakage at zero Vds, which lowers the Q of both sections in the slave and not in the master (doc/notes/model-agreement-ff-hot.md). At ss_hot on the extracted core the master's common mode ran away after DONE and the master stopped, so the loop never locked and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). Both wait for the folded-cascode gm cell, its CMFB and the bank's off switches at a negative Vgs. The schematic at ss_hot keeps its master and locks 88.0 us after EN, within the 100 us limit but later than any other corner. At ss_hot, bench `model` in the same run holds the master at 1 MHz by VTUNE instead of locking it, and its trimmed slave gives a cutoff of 963.4 kHz, a DC gain of -0.123 dB and 231.1 uVrms of noise.
 
 The master alone (bench `master`, extracted core) starts within 1.73 to 2.65 us and runs at 167.3 to 177.2 mVpp, above the 170 mVpp limit at tt, ss_hot and ff_cold. Its nodes sit 2.4 to 66.4 mV from VCM against a limit of 10 mV, and its frequency at VMID is -0.84 to +1.10 % from its Gm/C.
 
@@ -172,7 +176,7 @@ The rows still open in this revision are these.
 
 | Row | Reason |
 |---|---|
-| cutoff, lock time, DC gain, THD, noise | no figure at ss_hot, and the cutoff missed at ff_hot |
+| cutoff, lock time, DC gain, THD, noise | no figure at ss_hot on the extracted core, and the cutoff missed at ff_hot |
 | Kvco | 1.303 MHz/V at ff_cold against 1.1 |
 | Gm cell headroom | 3.7 mV at ss_hot against 50 |
 | Master amplitude, common mode and error | at some corners and samples, as above |

@@ -23,3 +23,7 @@ This is the master's common mode running away at 125 C, the fault that the CMFB 
 ## Fix
 
 None in this block. The rows of bench `tuned` at ss_hot wait for the folded-cascode gm cell and its CMFB, which hold each node within 10 mV of VCM. They stay in signoff/pending with this run's figures.
+
+## On the schematic
+
+Bench `tuned` on the schematic at ss_hot (`signoff sim signoff/lpf.toml tuned --schematic`, commit d982812, same circuits) kept its master through the pump's first corrections. It searched code 0, raised DONE 50.8 us after EN and locked 88.0 us after EN with VTUNE at 0.450 V, and its held slave gave 996.9 kHz. So the runaway needs the drawn core's extra capacitance and its slower master. The lock is within the 100 us limit there but 20 us later than at any other corner, so the CMFB of the folded-cascode gm cell must hold the extracted core as well.
