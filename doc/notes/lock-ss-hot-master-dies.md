@@ -26,4 +26,4 @@ None in this block. The rows of bench `tuned` at ss_hot wait for the folded-casc
 
 ## On the schematic
 
-Bench `tuned` on the schematic at ss_hot (`signoff sim signoff/lpf.toml tuned --schematic`, commit d982812, same circuits) kept its master through the pump's first corrections. It searched code 0, raised DONE 50.8 us after EN and locked 88.0 us after EN with VTUNE at 0.450 V, and its held slave gave 996.9 kHz. So the runaway needs the drawn core's extra capacitance and its slower master. The lock is within the 100 us limit there but 20 us later than at any other corner, so the CMFB of the folded-cascode gm cell must hold the extracted core as well.
+Bench `tuned` on the schematic at ss_hot (`signoff sim signoff/lpf.toml tuned --schematic`, commit d982812, same circuits) kept its master through the pump's first corrections. It searched code 0, raised DONE 50.8 us after EN and locked 88.0 us after EN with VTUNE at 0.450 V, and its held slave gave 996.9 kHz. So the runaway comes with the drawn core, whose extra capacitance leaves the master slow at code 0, so that the pump drives VTUNE up from VMID where on the schematic it drives it down. The lock is within the 100 us limit there but 20 us later than at any other corner, so the CMFB of the folded-cascode gm cell must hold the extracted core as well.
