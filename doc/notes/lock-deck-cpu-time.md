@@ -35,3 +35,9 @@ Gating CLK at the detector's input with the pump's enable would remove most of t
 ## Cuts made
 
 Bench `model` now takes the master's frequency at VMID from the model, where it ran a held transient for it, and starts its trim one nominal Kvco step from there. At tt this took two held transients in place of three and cut the bench from 706 s to 523 s (runs build/model_tt and build/model_tt2). The planted fault in bench `model` reruns that bench at five corners on two jobs, so the cut counts there too.
+
+## Third clean-clone CI run
+
+The clean-clone CI run of commit fe9f84d, with nothing else on the machine, ended green (SIGNOFF OPEN for lpf, SIGNOFF PASS for core) in 124.7 minutes. Its spec phase took 5484 s and its planted faults 1929 s. Every figure equals that of the run of commit 90ff34a, but the whole run used 670 CPU minutes against 516, and core.toml's DRC took 160 s against 119. The lock deck took 3815 s at tt, 3598 s at ss_cold, 3672 s at ff_hot, 2231 s at ss_hot and 3840 s at ff_cold, and the held decks 802 to 889 s. So the same work ran about 30 % slower on this machine than in the earlier run, and bench `tuned`, about 80 minutes a corner, sets CI's length.
+
+CI therefore needs more than a few minutes of margin. The lock deck and the held deck of bench `tuned` must shrink by about a third, so that CI ends under 100 minutes whatever the machine's speed.
