@@ -30,7 +30,7 @@ Bench `tuned` at tt alone (`signoff sim signoff/lpf.toml tuned --corner tt`, com
 
 The lock deck wrote 120,697 time points over 105 us, about 1000 a microsecond before DONE and 1200 to 1360 after. Each CLK edge costs about 74 points, most of them steps of 10 to 70 ps in the detector's clock buffers, and there are eight a microsecond whether the pump runs or not. Each edge of the master's comparator costs about 100 points in the same way. After DONE the divider, the detector and the pump add their own edges. The tolerances that set these steps stay as they are.
 
-Gating CLK at the detector's input with the pump's enable removes most of the clock's points before DONE and saves the divider's power during the search and while HOLD is high. The first 30 us of the tt lock deck (extracted core, the deck of the run above cut at 30 us, two runs side by side) took 803.8 s and 29,580 points with the present detector, and 542.0 s and 21,359 points with CLK through a NAND with the pump's enable in place of the first clock inverter, with VTUNE equal to 1e-8 V at 10, 20 and 29 us. That is a third of the deck's time before DONE, about 12 % of the whole deck. The change sits on branch clockgate. It needs bench `pfd_cp` and a lock run at every corner before it lands.
+Gating CLK at the detector's input with the pump's enable removes most of the clock's points before DONE and saves the divider's power during the search and while HOLD is high. The first 30 us of the tt lock deck (extracted core, the deck of the run above cut at 30 us, two runs side by side) took 803.8 s and 29,580 points with the present detector, and 542.0 s and 21,359 points with CLK through a NAND with the pump's enable in place of the first clock inverter, with VTUNE equal to 1e-8 V at 10, 20 and 29 us. That is a third of the deck's time before DONE, about 12 % of the whole deck. The change sits on branch clockgate. There bench `pfd_cp` at the five corners (`signoff sim signoff/lpf.toml pfd_cp`, schematic) gives a 1 MHz reference and the same pump currents as the present detector, 2.479 and 2.453 uA at tt. It needs a lock run at every corner before it lands.
 
 ## Cuts made
 
