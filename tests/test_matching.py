@@ -63,7 +63,6 @@ def test_trim_follows_a_falling_law(monkeypatch, bench):
     assert vtune == pytest.approx(0.625, abs=2e-3)
 
 
-
 def test_trim_starts_from_a_predicted_frequency(monkeypatch, bench):
     calls = master(monkeypatch, bench, lambda vtune: 1.03e6 + 0.9e6 * (vtune - 0.6))
     vtune, frequency = bench.whole.trim("h", "n", "f", 5, predicted=1.027e6)
