@@ -44,7 +44,9 @@ xslave_hold QB slave CKB CK VDD VSS pfd_tgate
 .subckt pfd_cp CLK OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS
 
 * Buffer the inputs
-xclock_inv CLK clock_b VDD VSS pfd_inverter
+* Gate CLK with the pump's enable, so that the divider's clock stays still during the
+* search and while HOLD is high.
+xclock_gate CLK active clock_b VDD VSS pfd_nand2
 xclock_buf clock_b clock VDD VSS pfd_inverter
 xenable_inv EN enable_b VDD VSS pfd_inverter
 xenable_buf enable_b enable VDD VSS pfd_inverter
