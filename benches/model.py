@@ -54,12 +54,12 @@ def blocks(header, netlist, folder, vtune, code, name):
     return parameters, checks | devices, (voltage, current)
 
 
-def master(header, netlist, folder, vtune, code):
+def master(header, netlist, folder, vtune, code, name="master_untuned"):
     """Run the master alone at a held VTUNE and code; return its frequency, amplitude and nodes' common mode."""
-    deck = spice.deck(MASTER, "master_untuned", folder, header, netlist,
+    deck = spice.deck(MASTER, name, folder, header, netlist,
                       {"vtune_hold": f"{vtune:.6f}"} | code_parameters(code))
-    figures = spice.run_solved(spice.schematic_start(deck, netlist), minutes=15)
-    whole.check_hold(spice.need(figures, "vtune_op")[0], vtune, "master_untuned")
+    figures = spice.run(deck, minutes=15)
+    whole.check_hold(spice.need(figures, "vtune_end")[0], vtune, name, "settles at")
     frequency, amplitude, drift, *common_mode = spice.need(
         figures, "master_hz", "master_amplitude_mvpp", "master_drift_pct", "master_cm1_mv", "master_cm2_mv")
     if abs(drift) > 2:
@@ -86,9 +86,11 @@ def main():
         code = equations.search(lambda trial: equations.master_frequency(untuned, trial))
         print(f"model: searched code {code}", file=sys.stderr, flush=True)
 
-        # Trim the transistors' master to 1 MHz at that code, from the model's master at VMID, then measure their slave
+        # Trim the transistors' master to 1 MHz at that code, from the model's master at VMID, then measure their slave.
+        # Trim the master alone, which runs its 30 us in about half the CPU time of the whole filter's 20 us.
         predicted_hz = equations.master_frequency(untuned, code)
-        vtune, trimmed_hz = whole.trim(header, netlist, folder, code, predicted_hz)
+        vtune, trimmed_hz = whole.trim(header, netlist, folder, code, predicted_hz,
+                                       oscillate=lambda trial: master(header, netlist, folder, trial, code, "master_trim")[0])
         slave = whole.small_signal(header, netlist, folder, code, vtune)
 
         # Fit the model at the trimmed VTUNE and code, its limiter load to the trimmed master

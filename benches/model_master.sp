@@ -4,7 +4,7 @@ Model fit: master oscillator at a held VTUNE and code, its frequency and amplitu
 
 .param vtune_hold=0.6 code0=0 code1=0 code2=0 code3=1
 
-* supply ramp, the operating point before the transient takes the dc values
+* supply ramp
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iref vdd iref dc 10u pwl(0 0 1u 10u)
 vtune_source tune_source 0 dc {vtune_hold} pwl(0 0 1u {vtune_hold})
@@ -32,7 +32,7 @@ vcode3 bs3 0 dc {code3*vdd} pwl(0 0 1u {code3*vdd})
 xcore vcm vcm s1p s1n cmc1 osc b0 b1 b2 b3 en ibias vpc vnc vcm nref vdd 0 core
 xnext s1p s1n l1p l1n b0 b1 b2 b3 lcmc ibias vpc vnc vcm vdd 0 integrator
 
-* comparator output load, the divider and search inputs
+* comparator output load, the detector and search inputs
 xloadn oscb osc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xloadp oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -40,16 +40,13 @@ xloadp oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u
 set num_threads=1
 save xcore.x1p xcore.x1n xcore.x2p xcore.x2n vcm vtune
 
-* Prove the operating point at the dc supply
-op
-echo "progress: operating point done"
-let vtune_op = v(vtune)
-let vcm_op = v(vcm)
-print vtune_op vcm_op
-
-* Start from a plain operating point at zero supply
-tran 5n 30u 0 5n
+* Start from zero supply with no operating point, as the master starts on silicon.
+* The DC operating point at the full supply failed source stepping at ff_cold, code 13.
+tran 5n 30u 0 5n uic
 echo "progress: transient done"
+
+* Prove the bias at the end of the ramp-up
+meas tran vtune_end avg v(vtune) from=24u to=30u
 let vd = v(xcore.x1p) - v(xcore.x1n)
 
 * Amplitude and frequency over the last 12 us, which holds five periods down to 0.45 MHz

@@ -5,7 +5,7 @@ Whole filter held at its locked code and tuning voltage, 100 kHz input
 .include $ROOT/circuits/slave.sp
 .include $ROOT/circuits/lpf_top.sp
 
-.param code0=0 code1=1 code2=1 code3=0 vtune_hold=0.6 tstop=70u tmax=20n
+.param code0=0 code1=1 code2=1 code3=0 vtune_hold=0.6 tstop=50u tmax=20n
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 

@@ -9,7 +9,8 @@ import numpy as np
 from lpf import measure, spice
 
 THD_FREQUENCY = 100e3
-THD_CYCLES = 4
+THD_CYCLES = 2
+HELD_STOP = 50e-6
 NOISE_START, NOISE_STOP = 10.0, 1e6
 STEPS = ("20n", "19n", "21n")
 LOCK_STEPS = ("19n", "20n", "21n")
@@ -104,15 +105,18 @@ def lock(header, netlist, folder):
     return result, code, final
 
 
-def check_hold(start, vtune, name):
+def check_hold(start, vtune, name, where="starts at"):
     """Raise when a deck's operating point leaves VTUNE more than 1 mV from its hold."""
-    print(f"{name}: VTUNE starts at {start:.4f} V against a hold of {vtune:.4f} V", flush=True)
+    print(f"{name}: VTUNE {where} {start:.4f} V against a hold of {vtune:.4f} V", flush=True)
     if abs(start - vtune) > HOLD_TOLERANCE:
-        raise measure.MeasureError(f"{name}: VTUNE starts at {start:.4f} V, more than 1 mV from its hold of {vtune:.4f} V")
+        raise measure.MeasureError(f"{name}: VTUNE {where} {start:.4f} V, more than 1 mV from its hold of {vtune:.4f} V")
 
 
-def held(header, netlist, folder, code, vtune, stop=70e-6, name="held"):
+def held(header, netlist, folder, code, vtune, stop=HELD_STOP, name="held"):
     """Run the held transient with a 100 kHz input; return the master's frequency and the THD.
+
+    The THD is taken over the last two input cycles, since four gave the same figure to 0.01 dB
+    (doc/notes/lock-deck-cpu-time.md).
 
     A held deck starts from the operating point of the last held deck in the folder, where there is
     one and it converges, and otherwise from the schematic's. The deck writes its own operating point
@@ -167,12 +171,13 @@ def small_signal(header, netlist, folder, code, vtune, start=None):
     return result
 
 
-def trim(header, netlist, folder, code, predicted=None):
+def trim(header, netlist, folder, code, predicted=None, oscillate=None):
     """Find the VTUNE that puts the master at 1 MHz: a first step from the nominal Kvco, then secant steps.
 
-    With predicted, the master's frequency at VMID from a model, the first held transient starts one
-    nominal Kvco step from VMID. The secant steps use held transients alone, since a model that is
-    1 % off at VMID turned the first secant step the wrong way at ss_hot.
+    With predicted, the master's frequency at VMID from a model, the first transient starts one
+    nominal Kvco step from VMID. The secant steps use simulated frequencies alone, since a model that
+    is 1 % off at VMID turned the first secant step the wrong way at ss_hot. oscillate gives the
+    master's frequency at a VTUNE; without it each step runs the held deck of the whole filter.
     """
     points = []
     vtune = 0.5 * spice.supply()
@@ -182,7 +187,10 @@ def trim(header, netlist, folder, code, predicted=None):
     for trial in range(TRIM_TRIALS + 1):
         if not TRIM_RANGE_MARGIN <= vtune <= spice.supply() - TRIM_RANGE_MARGIN:
             raise measure.MeasureError(f"1 MHz needs VTUNE at {vtune:.3f} V, outside the tuning range")
-        frequency, _ = held(header, netlist, folder, code, vtune, stop=TRIM_STOP)
+        if oscillate is None:
+            frequency, _ = held(header, netlist, folder, code, vtune, stop=TRIM_STOP)
+        else:
+            frequency = oscillate(vtune)
         points.append((vtune, frequency))
         print(f"trim: vtune {vtune:.4f} V gives {frequency / 1e3:.2f} kHz", file=sys.stderr, flush=True)
         if abs(frequency / TRIM_TARGET - 1) < TRIM_TOLERANCE:
