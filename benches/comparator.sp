@@ -28,7 +28,7 @@ xcwiren inn 0 cparasitic c=20f
 * Device under test
 xcomparator inp inn out nref vdd 0 comparator
 
-* Next stage, the divider input and the search input
+* Next stage, the detector input and the search input
 xcwire out 0 cparasitic c=20f
 xloadn load out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xloadp load out vdd vdd sg13_lv_pmos w=1u l=0.13u

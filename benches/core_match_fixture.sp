@@ -28,6 +28,6 @@ RSN sn inn 1k
 XCORE inp inn s1p s1n cmc1 osc b0 b1 b2 b3 en ibias vpc vnc vcm nref vdd 0 core
 XNEXT s1p s1n l1p l1n b0 b1 b2 b3 lcmc ibias vpc vnc vcm vdd 0 integrator
 
-* comparator output load, the divider and search inputs
+* comparator output load, the detector and search inputs
 XLOADN oscb osc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XLOADP oscb osc vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -1,4 +1,4 @@
-Divider, phase-frequency detector and charge pump
+Phase-frequency detector and charge pump
 
 .include ../circuits/pfd_cp.sp
 .include ../circuits/loop_filter.sp
@@ -16,10 +16,11 @@ vmid_source vmid_step 0 pwl(0 0.3 100n 0.3 200n {0.5*vdd})
 rmid vmid_step vmid 10k
 xcmid vmid 0 cparasitic c=50f
 
-* Clock at 4 MHz through 1 kohm into a 1 pF line, about 2 ns edges
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-rclock clock_source clock 1k
-xcclock clock 0 cparasitic c=1p
+* Reference at 1 MHz from the search logic, which divides CLK from DONE, through 1 kohm
+* into a 1 pF line, about 2 ns edges
+vreference reference_source 0 pulse(0 {vdd} 6.25u 1n 1n 499n 1u)
+rreference reference_source reference 1k
+xcreference reference 0 cparasitic c=1p
 
 * Enable at 1.1 us, search done at 6 us, no hold
 venable enable_source 0 pwl(0 0 1.1u 0 1.103u {vdd})
@@ -38,24 +39,24 @@ rosc_fast osc_fast_source osc_fast 1k
 xcosc_fast osc_fast 0 cparasitic c=20f
 
 * Loop with the master slow
-xslow clock osc_slow enable done hold vmid tune_slow c1_slow nref vdd_slow 0 pfd_cp
+xslow reference osc_slow enable done hold vmid tune_slow c1_slow nref vdd_slow 0 pfd_cp
 xfilter_slow tune_slow c1_slow 0 loop_filter
 xctune_slow tune_slow 0 cparasitic c=50f
 
 * Loop with the master fast
-xfast clock osc_fast enable done hold vmid tune_fast c1_fast nref vdd 0 pfd_cp
+xfast reference osc_fast enable done hold vmid tune_fast c1_fast nref vdd 0 pfd_cp
 xfilter_fast tune_fast c1_fast 0 loop_filter
 xctune_fast tune_fast 0 cparasitic c=50f
 
-* Pump currents into a held VTUNE, UP alone with no master edge, DN alone with no clock
+* Pump currents into a held VTUNE, UP alone with no master edge, DN alone with no reference
 * The held blocks take VMID from the held level so that their preset does not load the VMID line
 rosc_none osc_none 0 1k
-rclock_none clock_none 0 1k
+rreference_none reference_none 0 1k
 vheld held 0 {0.5*vdd}
-xpump_up clock osc_none enable done hold held tune_up c1_up nref vdd 0 pfd_cp
+xpump_up reference osc_none enable done hold held tune_up c1_up nref vdd 0 pfd_cp
 vmeasure_up tune_up held 0
 xfilter_up tune_up c1_up 0 loop_filter
-xpump_down clock_none osc_slow enable done hold held tune_down c1_down nref vdd 0 pfd_cp
+xpump_down reference_none osc_slow enable done hold held tune_down c1_down nref vdd 0 pfd_cp
 vmeasure_down tune_down held 0
 xfilter_down tune_down c1_down 0 loop_filter
 
@@ -65,7 +66,7 @@ xfilter_down tune_down c1_down 0 loop_filter
 .control
 run
 
-* Divided clock, which runs only from DONE at 6 us
+* Gated reference, which runs only from DONE at 6 us
 meas tran reference_first when v(xslow.reference)=0.6 rise=3
 meas tran reference_last when v(xslow.reference)=0.6 rise=11
 let ref_hz = 8 / (reference_last - reference_first)

@@ -22,7 +22,7 @@ aclock_in [clock reset enable osc outside] [clock_d reset_d enable_d osc_d outsi
 
 * Run the search logic in Icarus
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cap_search.vvp"]
-asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
+asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d reference_d] search
 
 * Drive the bank and the pump with real edges
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
@@ -33,6 +33,10 @@ ccode1 code1 0 20f
 ccode0 code0 0 20f
 cdone done 0 20f
 cfault fault 0 10f
+.model reference_driver dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+areference [reference_d] [reference_source] reference_driver
+rreference reference_source reference 1k
+creference reference 0 50f
 
 * Model the master at 0.80 of nominal at code 6
 * The bank gives C = 0.600 + 0.063 code of nominal, so f(code) = 0.80 * 0.978 / C(code) MHz,
@@ -53,4 +57,10 @@ cosc osc 0 20f
 .meas tran done_at when v(done)={0.5*vdd} rise=1
 .meas tran done_us param='(done_at - 2u) * 1e6'
 .meas tran fault_final find par('v(fault) / vdd') at=59u
+
+* Reference after DONE: one clock cycle late, then CLK divided by four
+.meas tran reference_first when v(reference)={0.5*vdd} rise=1
+.meas tran reference_delay_ns param='(reference_first - done_at) * 1e9'
+.meas tran reference_fifth when v(reference)={0.5*vdd} rise=5
+.meas tran reference_hz param='4 / (reference_fifth - reference_first)'
 .end

@@ -14,9 +14,9 @@ Whole filter held at its locked code and tuning voltage, 100 kHz input
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 
-* Hold the clock low, since HOLD stops the pump and nothing measured here needs the divider
-vclock clock_source 0 0
-rclock clock_source clock 1k
+* Hold the reference low, since HOLD stops the pump and nothing measured here needs it
+vreference reference_source 0 0
+rreference reference_source reference 1k
 
 * Hold the searched code and the tuning voltage, and raise EN at 1 us to kick the master
 venable enable 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -38,7 +38,7 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 * Filter
-xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
+xdut vdd 0 inp inn outp outn vcm iref reference enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
 
 * Prove the operating point, which must start VTUNE on its hold
 .meas tran vtune_start find v(vtune) at=0

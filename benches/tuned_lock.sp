@@ -13,7 +13,10 @@ Whole filter locking from enable
 vsupply vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u 10u)
 
-* Clock at 4 MHz with 2 ns edges through 1 kohm
+* CLK at 4 MHz with 2 ns edges through 1 kohm into the logic's clock input and wire.
+* Keep its analog ramp, though no device loads it, because its breakpoints keep the time step
+* short at each clock event of the logic. Without it a rejected step fell back past Icarus's
+* time ("time reversal" in the log) at the logic's clock edges.
 vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 123n 250n)
 rclock clock_source clock 1k
 xcclock clock 0 cparasitic c=50f
@@ -32,22 +35,29 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 * Filter
-xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
+xdut vdd 0 inp inn outp outn vcm iref reference enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
 
 * Search logic in Icarus
 * Use one threshold, because a 0 to X to 1 input gives Icarus two rising edges
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 alogic_in [reset enable osc outside] [reset_d enable_d osc_d outside_d] to_logic
 
-* Clock the logic from a digital source with the edges of CLK at half the supply, 100 ps late.
-* ngspice stopped with a time step too small at CLK's crossings in an adc_bridge.
+* Clock the logic from a digital source with the edges of a 4 MHz CLK, first rising at 1 us with
+* 2 ns edges, at half the supply and 100 ps late. ngspice stopped with a time step too small at
+* CLK's crossings in an adc_bridge.
 aclock [clock_d] clock_stimulus
 .model clock_stimulus d_source(input_file="clock.txt")
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cap_search.vvp"]
-asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
+asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d reference_d] search
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 alogic_out [code3_d code2_d code1_d code0_d done_d fault_d] [code3 code2 code1 code0 done fault] to_analog
 cfault fault 0 10f
+
+* Reference from the logic's divider through 1 kohm with 2 ns edges
+.model reference_driver dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+areference [reference_d] [reference_source] reference_driver
+rreference reference_source reference 1k
+xcreference reference 0 cparasitic c=50f
 
 * Lock, search and supply current
 .meas tran idd_avg avg i(vsupply) from=95u to=105u

@@ -11,9 +11,9 @@ Whole filter held at its locked code and tuning voltage, small signal
 vsupply vdd 0 dc {vdd} ac 0
 iref vdd iref 10u
 
-* Clock held low, since the small-signal runs see only its operating point
-vclock clock_source 0 0
-rclock clock_source clock 1k
+* Reference held low, since the small-signal runs see only its operating point
+vreference reference_source 0 0
+rreference reference_source reference 1k
 
 * Hold the searched code and the tuning voltage, with EN low.
 * EN low keeps the master in its preset, because with EN high its DC state is the unstable centre of
@@ -37,7 +37,7 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 * Filter
-xdut vdd 0 inp inn outp outn vcm iref clock enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
+xdut vdd 0 inp inn outp outn vcm iref reference enable hold vtune osc code0 code1 code2 code3 done outside lpf_top
 
 * Start the amplitude loop's hold near the level at which the preset holds it while EN is low
 .nodeset v(xdut.xcore.xl_hold)=0.8

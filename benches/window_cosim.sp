@@ -37,7 +37,7 @@ aclock_in [clock reset enable osc outside] [clock_d reset_d enable_d osc_d outsi
 
 * Run the search logic in Icarus
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cap_search.vvp"]
-asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d] search
+asearch [clock_d reset_d enable_d osc_d outside_d] [code3_d code2_d code1_d code0_d done_d fault_d reference_d] search
 
 * Drive the bank and the pump with real edges
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n

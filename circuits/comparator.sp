@@ -24,7 +24,7 @@ xmirror2 stage mirror VSS VSS sg13_lv_nmos w=4u l=1u ng=4
 * Buffer to CMOS levels
 xbuffer1n buffer stage VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xbuffer1p buffer stage VDD VDD sg13_lv_pmos w=1u l=0.13u
-xbuffer2n OUT buffer VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the divider and the search input
+xbuffer2n OUT buffer VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the detector and the search input
 xbuffer2p OUT buffer VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 .ends comparator

@@ -1,6 +1,6 @@
 * Tuned lowpass top level
 
-.subckt lpf_top VDD VSS INP INN OUTP OUTN VCM IREF CLK EN HOLD VTUNE OSC CODE0 CODE1 CODE2 CODE3 DONE OUTSIDE
+.subckt lpf_top VDD VSS INP INN OUTP OUTN VCM IREF REF EN HOLD VTUNE OSC CODE0 CODE1 CODE2 CODE3 DONE OUTSIDE
 
 * bias and references
 XBIAS IREF VTUNE IBIAS VPC VNC NREF VCM VMID VDD VSS tune_bias
@@ -18,7 +18,7 @@ XCORE INP INN S1P S1N CMC1 OSC B0 B1 B2 B3 EN IBIAS VPC VNC VCM NREF VDD VSS cor
 XSLAVE S1P S1N CMC1 OUTP OUTN B0 B1 B2 B3 IBIAS VPC VNC VCM VDD VSS slave
 
 * tuning loop
-XPUMP CLK OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS pfd_cp
+XPUMP REF OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS pfd_cp
 XFILTER VTUNE C1 VSS loop_filter
 
 * search again when VTUNE stays outside its range

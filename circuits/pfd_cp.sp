@@ -1,4 +1,4 @@
-* Divider, phase-frequency detector and charge pump
+* Phase-frequency detector and charge pump
 
 .subckt pfd_inverter A Y VDD VSS wn=0.5u wp=1u l=0.13u
 xn Y A VSS VSS sg13_lv_nmos w={wn} l={l}
@@ -41,36 +41,27 @@ xslave_hold QB slave CKB CK VDD VSS pfd_tgate
 
 .ends pfd_dff
 
-.subckt pfd_cp CLK OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS
+.subckt pfd_cp REF OSC EN DONE HOLD VMID VTUNE C1 NREF VDD VSS
 
 * Buffer the inputs
-* Gate CLK with the pump's enable, so that the divider's clock stays still during the
-* search and while HOLD is high.
-xclock_gate CLK active clock_b VDD VSS pfd_nand2
-xclock_buf clock_b clock VDD VSS pfd_inverter
+xreference_inv REF reference_in_b VDD VSS pfd_inverter
+xreference_in reference_in_b reference_in VDD VSS pfd_inverter
 xenable_inv EN enable_b VDD VSS pfd_inverter
 xenable_buf enable_b enable VDD VSS pfd_inverter
 xdone_inv DONE done_b VDD VSS pfd_inverter
 xdone_buf done_b done_in VDD VSS pfd_inverter
 xosc_inv OSC osc_in_b VDD VSS pfd_inverter
 xosc_buf osc_in_b osc_in VDD VSS pfd_inverter
-xcclock clock VSS cparasitic c=10f
 xcosc osc_gated VSS cparasitic c=10f
 
 * Run the pump only while EN and DONE are high and HOLD is low
 xready done_in enable ready_b VDD VSS pfd_nand2
 xactive ready_b HOLD active VDD VSS pfd_nor2
-xactive_inv active active_b VDD VSS pfd_inverter
 
-* Divide by four, a two-stage twisted ring held at zero while the pump is off
-* The reset gives the ring a defined state in every operating point, since a running
-* ring has two stable states at DC and the solver failed between them.
-xdivider1 divider2_b clock clock_b active_b active divider1 divider1_b VDD VSS pfd_dff
-xdivider2 divider1 clock clock_b active_b active divider2 divider2_b VDD VSS pfd_dff
 * Gate both detector clocks with the pump's enable, so that the held flip-flops do not
 * toggle while the detector is reset. ngspice stopped with a time step too small on the
 * master's edges in the held flip-flop.
-xreference_gate divider1 active reference_b VDD VSS pfd_nand2
+xreference_gate reference_in active reference_b VDD VSS pfd_nand2
 xreference_buf reference_b reference VDD VSS pfd_inverter
 xosc_gate osc_in active osc_b VDD VSS pfd_nand2
 xosc_inv2 osc_b osc_gated VDD VSS pfd_inverter

@@ -116,7 +116,7 @@ Held on the first whole circuit, which locked at tt only. Each row gives the fai
    * - 15
      - Operating points failed silently in at least 7 of 16 mismatch samples, and ngspice went on from a transient op. The held deck then started with VTUNE 0.18 V from its hold, and two small-signal decks measured a wrong bias.
      - Blocks both mismatch rows
-     - Each command bench reads its deck's log and fails on a failed operating point. A deck whose operating point failed is solved again alone, and its transient op solution becomes a node set for one more run, which must converge without stepping failures. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The small-signal deck holds EN low, so the master rests in its preset. The divider is reset while the pump is off, so its latches have one DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance. With the drawn core, each held, small-signal, master and core match deck starts from a node set of the schematic core's operating point at the same corner (``spice.schematic_start``).
+     - Each command bench reads its deck's log and fails on a failed operating point. A deck whose operating point failed is solved again alone, and its transient op solution becomes a node set for one more run, which must converge without stepping failures. The held and small-signal decks hold VTUNE through 10 kohm and fail when VTUNE at the operating point is more than 1 mV from its hold. The small-signal deck holds EN low, so the master rests in its preset. The reference divider sits in ``cap_search`` and is held at zero while DONE is low, so no divider latch in the detector needs a DC state. Every deck runs with a 1 Tohm shunt on each node. The off bottom plates keep VSS through their switch's leakage only, since a resistive path of less than about 100 Mohm would load the node more than the cell's output conductance. With the drawn core, each held, small-signal, master and core match deck starts from a node set of the schematic core's operating point at the same corner (``spice.schematic_start``).
      - ``matching`` and ``master_matching`` at tt, 16 samples, and ``tuned`` and ``master`` at every corner. Samples that still fail stay listed in ``signoff/pending``.
    * - 16
      - The NMOS cascodes left saturation at the hot corners, so Gm/Go was 71 at ff_hot and 81 at ss_hot against 200. The CMFB loop gain was 6 to 12 dB.

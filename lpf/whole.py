@@ -26,7 +26,7 @@ TRIM_STOP = 20e-6
 TRIM_KVCO = 0.87e6
 TRIM_RANGE_MARGIN = 0.25
 
-# CLK of the lock deck: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
+# CLK into the search logic: first rise at 1 us, 2 ns edges, 125 ns from one edge's start to the next
 CLOCK_START, CLOCK_PERIOD, CLOCK_HIGH = 1e-6, 250e-9, 125e-9
 CLOCK_CROSSING = 1.1e-9
 LOCK_STOP = 106e-6
@@ -67,7 +67,7 @@ def held_parameters(code, vtune, stop):
 
 
 def clock_stimulus(path, stop=LOCK_STOP):
-    """Write the search logic's clock: the edges of the lock deck's CLK source at half the supply, 100 ps late."""
+    """Write the search logic's clock: the edges of CLK at half the supply, 100 ps late."""
     lines = ["0 0s"]
     start = CLOCK_START
     while start < stop:

@@ -10,7 +10,8 @@ module cap_search (
     input  logic       outside,
     output logic [3:0] code,
     output logic       done,
-    output logic       fault
+    output logic       fault,
+    output logic       reference
 );
 
     localparam logic [3:0] IDLE_CODE = 4'd6;
@@ -222,5 +223,20 @@ module cap_search (
             end
         end
     end
+
+    // Divide the clock by four for the phase detector while DONE is high.
+    // The divider starts from zero, so the reference rises one clock cycle after DONE.
+    logic [1:0] divider;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            divider <= '0;
+        else if (!done)
+            divider <= '0;
+        else
+            divider <= {divider[0], ~divider[1]};
+    end
+
+    assign reference = divider[0];
 
 endmodule

@@ -15,6 +15,7 @@ module cap_search_reset_tb;
     logic [3:0] code;
     logic       done;
     logic       fault;
+    logic       reference;
 
     int unknown = 0;
     int samples = 0;
@@ -28,7 +29,8 @@ module cap_search_reset_tb;
         .outside(outside),
         .code(code),
         .done(done),
-        .fault(fault)
+        .fault(fault),
+        .reference(reference)
     );
 
     always #(HALF_CLOCK) clk = ~clk;
@@ -50,6 +52,10 @@ module cap_search_reset_tb;
             if ($isunknown(fault)) begin
                 unknown = unknown + 1;
                 $display("unknown: fault is %b at %0t", fault, $time);
+            end
+            if ($isunknown(reference)) begin
+                unknown = unknown + 1;
+                $display("unknown: reference is %b at %0t", reference, $time);
             end
         end
     end

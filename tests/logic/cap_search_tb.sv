@@ -16,6 +16,7 @@ module cap_search_tb;
     logic [3:0] code;
     logic       done;
     logic       fault;
+    logic       reference;
 
     int failures = 0;
     int checks = 0;
@@ -28,7 +29,8 @@ module cap_search_tb;
         .outside(outside),
         .code(code),
         .done(done),
-        .fault(fault)
+        .fault(fault),
+        .reference(reference)
     );
 
     always #(HALF_CLOCK) clk = ~clk;
@@ -119,6 +121,29 @@ module cap_search_tb;
         frequency_mhz = 8.0 * 1000.0 / ($realtime - first);
     endtask
 
+    // Measure the reference's period and high time over three periods
+    task automatic measure_reference(output real period, output real high);
+        realtime rise;
+        realtime fall;
+        @(posedge reference);
+        rise = $realtime;
+        @(negedge reference);
+        fall = $realtime;
+        repeat (3) @(posedge reference);
+        period = ($realtime - rise) / 3.0;
+        high = fall - rise;
+    endtask
+
+    // Count the clock edges at which the reference is high two cycles after DONE fell
+    int done_low_cycles = 0;
+    int reference_without_done = 0;
+
+    always @(posedge clk) begin
+        done_low_cycles = (done === 1'b1) ? 0 : done_low_cycles + 1;
+        if (done_low_cycles > 2 && reference !== 1'b0)
+            reference_without_done = reference_without_done + 1;
+    end
+
     // Take EN low, then high again
     task automatic restart_enable();
         en = 1'b0;
@@ -185,6 +210,8 @@ module cap_search_tb;
         bit seen;
         int waited;
         real frequency;
+        real reference_period;
+        real reference_high;
 
         // Reset
         rst_n = 1'b1;
@@ -267,6 +294,29 @@ module cap_search_tb;
               $sformatf("done %b, fault %b, code %0d after 100 us", done, fault, code));
         running = 1'b1;
 
+        // Reference: the clock divided by four from DONE, and low again once EN falls
+        $display("case: reference divided from the clock");
+        en = 1'b0;
+        ratio = 1.00;
+        cycles_wait(8);
+        en = 1'b1;
+        wait_done(800, seen);
+        waited = 0;
+        while (reference !== 1'b1 && waited < 8) begin
+            @(posedge clk);
+            #1 waited = waited + 1;
+        end
+        check("reference, first rise", seen && waited >= 1 && waited <= 2,
+              $sformatf("DONE %b, reference rose %0d clock cycles after DONE was seen", seen, waited));
+        measure_reference(reference_period, reference_high);
+        check("reference, period", reference_period == 4.0 * CLOCK_PERIOD && reference_high == 2.0 * CLOCK_PERIOD,
+              $sformatf("period %0.1f ns, high %0.1f ns, expected %0.1f and %0.1f",
+                        reference_period, reference_high, 4.0 * CLOCK_PERIOD, 2.0 * CLOCK_PERIOD));
+        en = 1'b0;
+        cycles_wait(6);
+        check("reference, low after EN", reference === 1'b0 && done === 1'b0,
+              $sformatf("reference %b, done %b 1.5 us after EN fell", reference, done));
+
         // VTUNE window: a short excursion after DONE is ignored, a held one searches again
         $display("case: VTUNE window");
         en = 1'b0;
@@ -307,6 +357,9 @@ module cap_search_tb;
         check("window ignored in the search", seen && code === 4'd2,
               $sformatf("DONE %b, code %0d, expected 2 with VTUNE outside from EN", seen, code));
         outside = 1'b0;
+
+        check("reference low while DONE is low", reference_without_done == 0,
+              $sformatf("%0d clock edges with the reference high two cycles after DONE fell", reference_without_done));
 
         $display("checks: %0d", checks);
         $display("failures = %0d", failures);

@@ -2,17 +2,17 @@
 
 This IP is a self-tuning anti-alias filter for the ADC input of a microcontroller on IHP SG13G2. It is a fourth-order Butterworth gm-C lowpass with a 1 MHz cutoff, built from sg13_lv devices, for supplies from 1.08 V to 1.32 V and temperatures from -40 C to 125 C.
 
-Every integrator, in the master and in the slave, is the same cell: a degenerated NMOS-pair gm cell with cascoded loads, a floating cap_cmim capacitor and a 4-bit capacitor bank. A master quadrature oscillator made of two such integrators oscillates at Gm/C. A comparator squares its output, and a charge-pump phase-frequency detector locks it to the 4 MHz clock divided by four. The tuning voltage VTUNE sets the bias of every gm cell, so the slave follows the master. At start-up the SystemVerilog block `cap_search` picks the bank code by counting clock edges over eight master periods, and the analog loop then takes up the rest.
+Every integrator, in the master and in the slave, is the same cell: a degenerated NMOS-pair gm cell with cascoded loads, a floating cap_cmim capacitor and a 4-bit capacitor bank. A master quadrature oscillator made of two such integrators oscillates at Gm/C. A comparator squares its output, and a charge-pump phase-frequency detector locks it to the 4 MHz clock divided by four in the logic. The tuning voltage VTUNE sets the bias of every gm cell, so the slave follows the master. At start-up the SystemVerilog block `cap_search` picks the bank code by counting clock edges over eight master periods, and the analog loop then takes up the rest.
 
 ```
- CLK 4 MHz -> divider /4 -> PFD -> charge pump -> loop filter -> VTUNE -> tune_bias -> IBIAS to every gm cell
-                             ^                                            
-                             | OSC                                      
-                        comparator <- master: integrator -> integrator -+ (one crossing)
-                                              ^   limiter, kick         |
-                                              +-------------------------+
+ CLK 4 MHz -> cap_search /4 -> REF -> PFD -> charge pump -> loop filter -> VTUNE -> tune_bias -> IBIAS to every gm cell
+                                      ^
+                                      | OSC
+                                 comparator <- master: integrator -> integrator -+ (one crossing)
+                                                       ^   limiter, kick         |
+                                                       +-------------------------+
  INP/INN -> integrator -> damped loop Q 0.541 -> integrator -> damped loop Q 1.307 -> OUTP/OUTN
- cap_search (SystemVerilog): CLK, EN, OSC -> CODE[3:0] to every bank, DONE to the charge pump
+ cap_search (SystemVerilog): CLK, EN, OSC -> CODE[3:0] to every bank, DONE and REF to the charge pump
 ```
 
 ## Results

@@ -17,7 +17,7 @@ Ports of `lpf_top` (`circuits/lpf_top.sp`):
 | OUTP, OUTN | out | Filtered signal, for a load of up to 0.5 pF a side |
 | VCM | out | Common-mode reference for the driver ahead of the filter, about 0.65 V |
 | IREF | in | 10 uA reference current, flowing in |
-| CLK | in | 4 MHz clock |
+| REF | in | 1 MHz reference from `cap_search`, CLK divided by four |
 | EN | in | High starts the search and the loop, low resets both |
 | HOLD | in | High stops the charge pump and holds VTUNE |
 | VTUNE | analog | Loop filter node, for observation and for holding in test |
@@ -37,6 +37,7 @@ Ports of `cap_search` (`rtl/cap_search.sv`):
 | code[3:0] | out | Bank code to CODE0 to CODE3 |
 | done | out | Search finished, to DONE |
 | fault | out | The master stopped during a search |
+| reference | out | CLK divided by four while DONE is high, low otherwise, to REF |
 
 ## Operating conditions
 
@@ -53,7 +54,7 @@ Ports of `cap_search` (`rtl/cap_search.sv`):
 
 Apply VDD, IREF and CLK with EN low. While EN is low the bank holds the idle code 6, the pump is off and VTUNE and the loop filter's capacitor are preset to VMID. Release `rst_n` once the supply is up, then raise EN. In the benches EN rises 5 us after the start of a 1 us supply ramp.
 
-At EN the core kicks the master into oscillation, and `cap_search` sets code 0 and waits for three master edges. It then tries bit 3 down to bit 0. For each bit it skips the period in which the code changed and counts both CLK edges over eight master periods, 64 counts when the master runs at 1 MHz. It keeps the bit when the count is 65 or less, since the master is then fast enough to take more capacitance. DONE rises after the fourth decision, about 40 us after EN. The preset then releases VTUNE and the loop locks the master to CLK divided by four.
+At EN the core kicks the master into oscillation, and `cap_search` sets code 0 and waits for three master edges. It then tries bit 3 down to bit 0. For each bit it skips the period in which the code changed and counts both CLK edges over eight master periods, 64 counts when the master runs at 1 MHz. It keeps the bit when the count is 65 or less, since the master is then fast enough to take more capacitance. DONE rises after the fourth decision, about 40 us after EN. The preset then releases VTUNE, `cap_search` starts dividing CLK by four one clock cycle after DONE, and the loop locks the master to that reference.
 
 | Event | Time from EN |
 |---|---|
