@@ -59,14 +59,15 @@ model-records: python rtl layout-reduced
 unit: python
 	$(PYTHON) -m pytest -q tests
 
-# Run the drawn core on 2 cores beside the whole IP on 7. The core ends first, and its cores then
-# stay idle, so the two share one core while both run. The core's output is printed when both have ended.
+# Run the whole IP on 9 jobs and the drawn core on 2 beside it, on 8 cores. signoff gives each of the
+# three planted faults a third of the jobs, so with 9 the fault in bench model runs its five corners in
+# two rounds rather than three. The core ends in about 10 minutes, and its output is printed when both have ended.
 signoff: python rtl layout layout-reduced
 	@mkdir -p build
 	@echo "signoff run signoff/core.toml, beside signoff/lpf.toml"
 	@$(SIGNOFF) run signoff/core.toml -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
 	echo "signoff run signoff/lpf.toml"; \
-	$(SIGNOFF) run signoff/lpf.toml -j 7; lpf=$$?; \
+	$(SIGNOFF) run signoff/lpf.toml -j 9; lpf=$$?; \
 	wait $$core; status=$$?; \
 	echo "signoff run signoff/core.toml"; \
 	cat build/signoff-core.log; \

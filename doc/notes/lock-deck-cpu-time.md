@@ -41,3 +41,23 @@ Bench `model` now takes the master's frequency at VMID from the model, where it 
 The clean-clone CI run of commit fe9f84d, with nothing else on the machine, ended green (SIGNOFF OPEN for lpf, SIGNOFF PASS for core) in 124.7 minutes. Its spec phase took 5484 s and its planted faults 1929 s. Every figure equals that of the run of commit 90ff34a, but the whole run used 670 CPU minutes against 516, and core.toml's DRC took 160 s against 119. The lock deck took 3815 s at tt, 3598 s at ss_cold, 3672 s at ff_hot, 2231 s at ss_hot and 3840 s at ff_cold, and the held decks 802 to 889 s. So the same work ran about 30 % slower on this machine than in the earlier run, and bench `tuned`, about 80 minutes a corner, sets CI's length.
 
 CI therefore needs more than a few minutes of margin. The lock deck and the held deck of bench `tuned` must shrink by about a third, so that CI ends under 100 minutes whatever the machine's speed.
+
+## Divider in the logic, and shorter decks
+
+Gating CLK at the detector was dropped for a larger cut. The divider by four now sits in `cap_search` (doc/notes/reference-divider-in-logic.md), so no transistor sees CLK's edges, and the detector lost 44 devices. The other cuts keep every tolerance as it was.
+
+- The held deck of bench `tuned` ends at 50 us in place of 70 us, and takes its THD over the last two 100 kHz cycles. Over 30 us to 50 us the CI run of commit fe9f84d gave the same THD as over 30 us to 70 us to 0.01 dB at tt, ss_cold, ff_hot and ff_cold, and the master's frequency over 40 us to 50 us within 0.005 % of that over 60 us to 70 us.
+- Bench `model` trims the master alone (its 30 us deck of the master at a held VTUNE) in place of the whole filter's 20 us held deck, at about half the CPU time a step. That deck's DC operating point at the full supply failed source stepping at ff_cold, code 13, so it now starts from zero supply with no operating point, as bench `master` does, and proves its bias by VTUNE over its last 6 us. The model's agreement moved by 0.014 % at most (ff_hot, -1.238 % against -1.224 %).
+- `make signoff` runs signoff/lpf.toml on 9 jobs in place of 7. signoff gives each of the three planted faults a third of the jobs, so the fault in bench `model` runs its five corners in two rounds rather than three.
+
+Bench `tuned` at the five corners (`signoff sim signoff/lpf.toml tuned`, extracted core, nine or ten ngspice runs on the 8 cores) then took 1992 to 2393 s for the lock deck, against 3598 to 3840 s in the CI run of commit fe9f84d, with the same codes and the same lock times to 0.05 us:
+
+| Corner | Code | Lock from EN | Lock deck CPU | Before |
+|---|---|---|---|---|
+| tt | 5 | 66.51 us | 2281 s | 3815 s |
+| ss_cold | 6 | 65.26 us | 2393 s | 3598 s |
+| ff_hot | 3 | 58.29 us | 1992 s | 3672 s |
+| ss_hot | 0 at DONE | not locked | 1156 s | 2231 s |
+| ff_cold | 13 | 40.88 us | 2290 s | 3840 s |
+
+At ss_hot the master's common mode still runs away after DONE, as before (doc/notes/lock-ss-hot-master-dies.md).
