@@ -17,7 +17,7 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-up sequence, the results by corner and over mismatch, the model's figures and the plots. Every figure below comes from the clean-clone CI run of commit 90ff34a (`.ci/run`, which runs `signoff run signoff/lpf.toml`). In benches `tuned`, `matching`, `master` and `model` the master, the first slave integrator, the limiter and the comparator are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from decks with the searched code and the locked VTUNE held.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-up sequence, the results by corner and over mismatch, the model's figures and the plots. Every figure below comes from the clean-clone CI run of commit 2626119 (`.ci/run`, which runs `signoff run signoff/lpf.toml`). In benches `tuned`, `matching`, `master` and `model` the master, the first slave integrator, the limiter and the comparator are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from decks with the searched code and the locked VTUNE held.
 
 | Row | Limit | Figure | Corners without a figure | Bench |
 |---|---|---|---|---|
@@ -26,18 +26,18 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-
 | DC gain | 0 +- 0.5 dB | -0.126 to +0.072 dB | ss_hot | `tuned` |
 | THD, 200 mVpp at 100 kHz | at most -40 dB | -49.7 to -44.9 dB | ss_hot | `tuned` |
 | Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 129.8 to 208.5 uVrms, estimated from .noise | ss_hot | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | 0.512 mA at tt | | `tuned` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 965.8 to 994.0 kHz over 15 samples | sample 15 | `matching` |
-| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.215 to +0.005 dB over 15 samples | sample 15 | `matching` |
-| Model against the transistors' cutoff | at most 2 % | -1.225 to -0.014 % | | `model` |
+| Supply current, IREF included | at most 1.0 mA | 0.511 mA at tt | | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 965.8 to 994.0 kHz over 14 samples | samples 12 and 15 | `matching` |
+| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.215 to +0.005 dB over 14 samples | samples 12 and 15 | `matching` |
+| Model against the transistors' cutoff | at most 2 % | -1.238 to -0.021 % | | `model` |
 | Cutoff before calibration (reported) | none | 946.8 kHz at tt, code 6 | | `untuned` |
 | Gm change over the VTUNE range | at least -15 % and +15 % | -20.9 % and +17.5 % at the worst corners | | `tuning` |
 | CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold | | `gm_cell` |
 | Master start-up | at most 10 us | 2.65 us at ss_hot | | `master` |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | | `logic` |
-| Search logic flow | 0 violations, slack at least 0 | 0, setup 74.397 ns, hold 0.092 ns | | `flow` |
+| Search logic flow | 0 violations, slack at least 0 | 0, setup 74.744 ns, hold 0.101 ns | | `flow` |
 
-The lock transient ran to its end at all five corners. At ff_hot the cutoff misses its limit because the bank's off switches leak at 125 C. At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop did not lock and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). In sample 15 of bench `matching` the held deck's operating point failed. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason, and each waits for the folded-cascode gm cell.
+The lock transient ran to its end at all five corners. At ff_hot the cutoff misses its limit because the bank's off switches leak at 125 C. At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop did not lock and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). In samples 12 and 15 of bench `matching` the held deck's operating point failed. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason, and each waits for the folded-cascode gm cell.
 
 ## Drawn core
 

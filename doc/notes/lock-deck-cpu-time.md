@@ -50,7 +50,7 @@ Gating CLK at the detector was dropped for a larger cut. The divider by four now
 - Bench `model` trims the master alone (its 30 us deck of the master at a held VTUNE) in place of the whole filter's 20 us held deck, at about half the CPU time a step. That deck's DC operating point at the full supply failed source stepping at ff_cold, code 13, so it now starts from zero supply with no operating point, as bench `master` does, and proves its bias by VTUNE over its last 6 us. The model's agreement moved by 0.014 % at most (ff_hot, -1.238 % against -1.224 %).
 - `make signoff` runs signoff/lpf.toml on 9 jobs in place of 7. signoff gives each of the three planted faults a third of the jobs, so the fault in bench `model` runs its five corners in two rounds rather than three.
 
-Bench `tuned` at the five corners (`signoff sim signoff/lpf.toml tuned`, extracted core, nine or ten ngspice runs on the 8 cores) then took 1992 to 2393 s for the lock deck, against 3598 to 3840 s in the CI run of commit fe9f84d, with the same codes and the same lock times to 0.05 us:
+Bench `tuned` at the five corners (`signoff sim signoff/lpf.toml tuned`, extracted core, five to ten ngspice runs on the 8 cores) then took 1992 to 2393 s for the lock deck, against 3598 to 3840 s in the CI run of commit fe9f84d, with the same codes and the same lock times to 0.05 us:
 
 | Corner | Code | Lock from EN | Lock deck CPU | Before |
 |---|---|---|---|---|
@@ -61,3 +61,7 @@ Bench `tuned` at the five corners (`signoff sim signoff/lpf.toml tuned`, extract
 | ff_cold | 13 | 40.88 us | 2290 s | 3840 s |
 
 At ss_hot the master's common mode still runs away after DONE, as before (doc/notes/lock-ss-hot-master-dies.md).
+
+## Fourth clean-clone CI run
+
+The clean-clone CI run of commit 2626119, with nothing else on the machine, ended green (SIGNOFF OPEN for lpf with every failure on the pending list, SIGNOFF PASS for core) in 76.7 minutes, 511 CPU minutes. Its spec phase took 3637 s and its planted faults 883 s, against 5484 s and 1929 s in the run of commit fe9f84d. The lock deck took 2820 s at tt, 2925 s at ss_cold, 2542 s at ff_hot, 2823 s at ff_cold and 1536 s at ss_hot, with nine to eleven ngspice runs on the 8 cores, and the held decks 639 to 703 s. The same decks took 1992 to 2393 s with fewer runs beside them, so the lock deck's CPU time still grows with the machine's load, and three corners stay above the 2700 s that the lock deck may take. Every figure of bench `tuned` equals that of the run of commit fe9f84d to the digits that the datasheet gives, except the held master's error, which moved by up to 0.005 %, and the supply current at tt, 0.511 mA against 0.512 mA.
