@@ -296,10 +296,8 @@ module cap_search_tb;
 
         // Reference: the clock divided by four from DONE, and low again once EN falls
         $display("case: reference divided from the clock");
-        en = 1'b0;
         ratio = 1.00;
-        cycles_wait(8);
-        en = 1'b1;
+        restart_enable();
         wait_done(800, seen);
         waited = 0;
         while (reference !== 1'b1 && waited < 8) begin
@@ -319,10 +317,8 @@ module cap_search_tb;
 
         // VTUNE window: a short excursion after DONE is ignored, a held one searches again
         $display("case: VTUNE window");
-        en = 1'b0;
         ratio = 1.00;
-        cycles_wait(8);
-        en = 1'b1;
+        restart_enable();
         wait_done(800, seen);
         check("window, first search", seen && code === 4'd6,
               $sformatf("DONE %b, code %0d, expected 6", seen, code));
