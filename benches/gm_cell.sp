@@ -146,10 +146,6 @@ meas ac cmfb_fc_code0_hz when t0db=0
 meas ac cmfb_fc_code15_hz when t15db=0
 meas ac cmfb_pm_code0_deg find p0deg when t0db=0
 meas ac cmfb_pm_code15_deg find p15deg when t15db=0
-let cmfb_pm_deg = cmfb_pm_code0_deg
-print cmfb_pm_deg
-let cmfb_pm_deg = cmfb_pm_code15_deg
-print cmfb_pm_deg
 let cmfb_gain_code0_db = t0db[0]
 let cmfb_gain_code15_db = t15db[0]
 print cmfb_gain_code0_db cmfb_gain_code15_db

@@ -1,14 +1,12 @@
 """Master start, amplitude, common mode and error, at a corner or a mismatch sample"""
 
 import os
-import re
 import sys
 import time
-from pathlib import Path
 
 from lpf import measure, spice, whole
 
-DECK = spice.ROOT / "benches/master.sp"
+DECK = "benches/master.sp"
 TONE, TONE_CYCLES = 1e6, 10
 BIAS_FLOOR_UA = 1.0
 FIGURES = ("vcm_op_v", "ibias_op_ua", "amplitude_mvpp", "amplitude_drift_pct", "startup_us", "frequency_hz", "ugf_hz",
@@ -16,23 +14,8 @@ FIGURES = ("vcm_op_v", "ibias_op_ua", "amplitude_mvpp", "amplitude_drift_pct", "
            "cm1_mv", "cm2_mv", "cms_mv", "cm_offset_mv", "hold_v", "error_pct")
 
 
-def template(folder, cells):
-    """Bench master's deck with its leaf cells left to the sample's netlist and the levels above from the project."""
-    lines = []
-    for line in DECK.read_text().splitlines():
-        if match := re.match(r"\.include\s+\.\./circuits/(\w+)\.sp", line):
-            if match[1] in cells:
-                continue
-            line = f".include $ROOT/circuits/{match[1]}.sp"
-        lines.append(line)
-    path = Path(folder) / "master_template.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def main():
     header, netlist, folder = spice.environment()
-    cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"master: seed {seed}, corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", file=sys.stderr, flush=True)
 
@@ -40,7 +23,7 @@ def main():
     start = time.monotonic()
     try:
         whole.fresh(folder, "slave.txt")
-        deck = spice.deck(template(folder, cells), "master", folder, header, netlist)
+        deck = spice.deck(spice.template(DECK, folder, netlist), "master", folder, header, netlist)
         figures = spice.run(deck, minutes=10)
 
         # Refuse a bias that ends in its zero-current state

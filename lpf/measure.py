@@ -150,6 +150,58 @@ def second_order(freq, response, start, stop, tolerance=0.05):
     return float(omega * stop), float(np.sqrt(a0 * a2) / abs(a1))
 
 
+def phase_margin(freq, loop_gain):
+    """Crossover frequency and phase margin of a return ratio at its worst unity-gain crossing.
+
+    The margin is 180 degrees plus the phase where the magnitude crosses one, interpolated in log
+    frequency, which is the lag that would carry the return ratio onto -1 there. The return ratio is
+    positive at the lowest frequency for a loop whose opened part is stable. One below -1 there is
+    taken to come from an opened part with one unstable real pole, which the closed loop holds when
+    the Nyquist plot circles -1 once counterclockwise, and its phase is tracked from -180 degrees.
+    A closed loop that the Nyquist criterion finds unstable has no margin.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or loop_gain.shape != freq.shape:
+        raise MeasureError("frequency and loop gain of unequal length")
+    if len(freq) < 3:
+        raise MeasureError("fewer than three samples")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("a sample is not a finite number")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequency does not rise from above zero")
+    if np.any(loop_gain == 0):
+        raise MeasureError("a loop gain of zero")
+    start = loop_gain[0]
+    if abs(start.imag) >= abs(start.real):
+        raise MeasureError("the sweep starts above the loop's first pole, so the sign of its DC gain is unknown")
+    if abs(loop_gain[-1]) >= 1:
+        raise MeasureError("the sweep ends before the loop gain falls below one")
+
+    # Count the turns of 1 + T around zero over both halves of the frequency axis
+    unstable_poles = 0 if start.real > 0 else 1
+    turning = np.unwrap(np.angle(1 + loop_gain))
+    turns = int(round((turning[-1] - turning[0]) / np.pi))
+    if unstable_poles - turns != 0:
+        raise MeasureError(f"the closed loop is unstable: the Nyquist plot circles -1 {turns} times counterclockwise, "
+                           f"with {unstable_poles} unstable pole opened")
+
+    # Track the phase from 0 at DC, or from -180 for a negative DC gain, so that 180 plus it is the margin
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if unstable_poles and phase[0] > 0:
+        phase -= 360
+    above = magnitude >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if len(index) == 0:
+        raise MeasureError("the loop gain never crosses one in the sweep")
+    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logf = np.log10(freq[index]) + fraction * np.log10(freq[index + 1] / freq[index])
+    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    worst = int(np.argmin(margin))
+    return float(10 ** logf[worst]), float(margin[worst])
+
+
 def tone(time, value, frequency, cycles, points=400):
     """Complex peak amplitude of one tone over the last whole cycles of a record, interpolated on a uniform grid."""
     time, value = _checked(time, value)

@@ -38,6 +38,21 @@ def supply():
         raise SimulationError("SIGNOFF_VDD is not a number: run this bench through signoff") from None
 
 
+def template(deck, folder, netlist):
+    """A copy of a bench deck in folder, its leaf cells left to the netlist and the levels above taken from the project."""
+    cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
+    lines = []
+    for line in (ROOT / deck).read_text().splitlines():
+        if match := re.match(r"\.include\s+\.\./circuits/(\w+)\.sp", line):
+            if match[1] in cells:
+                continue
+            line = f".include $ROOT/circuits/{match[1]}.sp"
+        lines.append(line)
+    path = Path(folder) / f"{Path(deck).stem}_template.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def deck(template, name, folder, header, netlist, parameters=None):
     """Write the template as a deck in folder, with the corner's header and cells ahead of its body."""
     text = (ROOT / template).read_text().replace("$ROOT", str(ROOT))

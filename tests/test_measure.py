@@ -241,6 +241,92 @@ def test_tone_needs_the_cycles():
         measure.tone(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 10)
 
 
+# Phase margin
+
+def loop(freq, gain, poles):
+    response = np.full(len(freq), gain, dtype=complex)
+    for pole in poles:
+        response /= 1 + 1j * freq / pole
+    return response
+
+
+FREQ = np.logspace(2, 9, 561)
+
+
+def test_margin_of_two_equal_poles():
+    # |T| = 1 where 1 + x^2 = 10, so x = 3 and the margin is 180 - 2 atan(3)
+    crossover, margin = measure.phase_margin(FREQ, loop(FREQ, 10, [1e5, 1e5]))
+    assert crossover == pytest.approx(3e5, rel=1e-3)
+    assert margin == pytest.approx(180 - 2 * np.degrees(np.arctan(3)), abs=0.05)
+
+
+def test_margin_of_one_pole_is_above_ninety():
+    crossover, margin = measure.phase_margin(FREQ, loop(FREQ, 100, [1e4]))
+    assert crossover == pytest.approx(1e4 * np.sqrt(100 ** 2 - 1), rel=1e-3)
+    assert margin == pytest.approx(90 + np.degrees(np.arctan(1 / np.sqrt(100 ** 2 - 1))), abs=0.05)
+
+
+def test_margin_tells_a_second_pole_twice_as_far():
+    near = measure.phase_margin(FREQ, loop(FREQ, 100, [1e4, 1e6]))[1]
+    far = measure.phase_margin(FREQ, loop(FREQ, 100, [1e4, 2e6]))[1]
+    assert far - near > 10
+
+
+@pytest.mark.parametrize("phases, crossover", [([0, -100, -20, -10], 10 ** 4.5), ([-20, -100, 0, -10], 10 ** 3.5)])
+def test_margin_takes_the_worst_of_three_crossings(phases, crossover):
+    # The first two crossings lie halfway in log frequency, so each phase is the mean of its two points
+    freq = np.array([1e3, 1e4, 1e5, 1e6])
+    response = np.array([10, 0.1, 10, 0.01]) * np.exp(1j * np.radians(phases))
+    found, margin = measure.phase_margin(freq, response)
+    assert found == pytest.approx(crossover, rel=1e-6)
+    assert margin == pytest.approx(120, abs=1e-6)
+
+
+def test_margin_of_a_loop_around_one_unstable_pole():
+    # T = -2 / (1 - j x) crosses one at x = sqrt(3), with its phase at -180 plus atan(sqrt(3))
+    freq = FREQ
+    response = -2 / (1 - 1j * freq / 1e5) / (1 + 1j * freq / 1e9)
+    crossover, margin = measure.phase_margin(freq, response)
+    assert crossover == pytest.approx(np.sqrt(3) * 1e5, rel=1e-3)
+    assert margin == pytest.approx(60, abs=0.1)
+
+
+def test_margin_of_an_unstable_pole_held_too_weakly_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, -0.5 / (1 - 1j * FREQ / 1e5) / (1 + 1j * FREQ / 1e9))
+
+
+def test_margin_of_a_loop_past_minus_180_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, loop(FREQ, 10, [1e5, 1e5, 1e5]))
+
+
+def test_margin_of_a_sweep_above_the_first_pole_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, loop(FREQ, 1000, [50, 1e6]))
+
+
+def test_margin_of_positive_feedback_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, -loop(FREQ, 10, [1e5, 1e5]))
+
+
+def test_margin_without_a_crossing_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, loop(FREQ, 0.8, [1e5, 1e5]))
+
+
+def test_margin_of_garbled_input_fails():
+    response = loop(FREQ, 10, [1e5, 1e5])
+    response[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, response)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, response[:-1])
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ[::-1], loop(FREQ, 10, [1e5, 1e5]))
+
+
 # Garbled input
 
 @pytest.mark.parametrize("function", [
