@@ -85,22 +85,26 @@ XL6 s3_code0_loaded_n 0 cap_cmim w=18.26u l=18.26u
 XL7 s3_code15_loaded_p 0 cap_cmim w=18.26u l=18.26u
 XL8 s3_code15_loaded_n 0 cap_cmim w=18.26u l=18.26u
 
+.option keepopinfo
+
 .control
 set num_threads=1
 set filetype=ascii
 
-* Step VTUNE up from the window's low threshold, each operating point starting from the last
+* Step VTUNE up from the window's low threshold, each operating point starting from the last.
+* Write the operating point that the AC analysis solved itself, which keepopinfo keeps as the plot before it.
 let points = steps + 1
 set index = 0
 repeat $&points
   let value = $&low + ($&high - $&low) * $index / $&steps
   alter vtune dc = $&value
-  op
-  echo "progress: operating point $index at VTUNE $&value V"
+  ac dec 40 1k 1g
+  echo "progress: AC analysis $index at VTUNE $&value V"
+  setplot previous
   write op$index
+  setplot next
 
   * Return ratio of each broken loop
-  ac dec 40 1k 1g
   let s1_code0 = -(v(xs1_code0.s1p) + v(xs1_code0.s1n)) / 2 / v(test)
   let s1_code0_loaded = -(v(xs1_code0_loaded.s1p) + v(xs1_code0_loaded.s1n)) / 2 / v(test)
   let s1_code15 = -(v(xs1_code15.s1p) + v(xs1_code15.s1n)) / 2 / v(test)
