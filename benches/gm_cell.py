@@ -17,8 +17,7 @@ CASES = ("s1_code0", "s1_code0_loaded", "s1_code15", "s1_code15_loaded",
 STAND_IN = ("cmfb_pm_code0_deg", "cmfb_pm_code15_deg")
 
 # Refuse an operating point with a slave node's common mode this far from VCM, since the nodes sit within
-# 55 mV of it on their branch at every corner, and an operating point solved afresh near the top of the
-# window at ss_hot put node S3 240 mV below it
+# 55 mV of it at every corner, and another branch of the slave's common mode put node S3 240 mV below it
 BRANCH_LIMIT = 0.1
 
 
@@ -34,7 +33,7 @@ def node_offsets(solution, case):
 
 
 def slave_loops(header, cells, folder, low, high):
-    """Worst phase margin with its VTUNE and crossover, and the least DC loop gain and return ratio of each case.
+    """Worst phase margin with its VTUNE and crossover, and the least DC loop gain and return ratio, of each case.
 
     The return ratio of node S3 turns negative at DC near the top of the window at some corners,
     because the section's two nodes regenerate in common mode once the loop of S3 is opened.
@@ -61,7 +60,10 @@ def slave_loops(header, cells, folder, low, high):
         freq, columns = measure.read_columns(folder / f"loop{step}", 2 * len(CASES))
         for number, case in enumerate(CASES):
             loop = columns[2 * number] + 1j * columns[2 * number + 1]
-            crossover, margin = measure.phase_margin(freq, loop)
+            try:
+                crossover, margin = measure.phase_margin(freq, loop)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{case} at VTUNE {vtune:.4f} V: {error}") from None
             result = results[case]
             result["gain_db"] = min(result["gain_db"], 20 * np.log10(abs(loop[0])))
             result["dc_return_min"] = min(result["dc_return_min"], loop[0].real)
