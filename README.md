@@ -32,7 +32,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-
 | Model against the transistors' cutoff | at most 2 % | -1.238 to -0.021 % | | `model` |
 | Cutoff before calibration (reported) | none | 946.8 kHz at tt, code 6 | | `untuned` |
 | Gm change over the VTUNE range | at least -15 % and +15 % | -20.9 % and +17.5 % at the worst corners | | `tuning` |
-| CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold | | `gm_cell` |
+| CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold on the stand-in for node 1 of the Q 0.541 section, while slave node S3 misses the limit at code 0 | | `gm_cell` |
 | Master start-up | at most 10 us | 2.65 us at ss_hot | | `master` |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | | `logic` |
 | Search logic flow | 0 violations, slack at least 0 | 0, setup 74.744 ns, hold 0.101 ns | | `flow` |

@@ -78,7 +78,7 @@ You can raise HOLD during a conversion that must see no pump activity. The pump 
 
 | Case | What the IP does |
 |---|---|
-| EN falls during the search | Within two clock cycles the search stops, the code returns to 6 and DONE stays low. The next rise of EN starts a new search. |
+| EN falls during the search | Within three clock cycles the search stops, the code returns to 6 and DONE stays low. The next rise of EN starts a new search. |
 | The master stops during a search | After 63 clock cycles (15.75 us) without a master edge, `cap_search` raises `fault` and starts the search again from code 0. |
 | VTUNE leaves its window after DONE | When OUTSIDE stays high for 128 clock cycles (32 us), DONE falls, the preset returns VTUNE to VMID and the search runs again. A shorter excursion, such as the loop's own overshoot, restarts nothing. |
 
@@ -117,7 +117,7 @@ The extracted core searches one code below the schematic at every corner but ss_
 
 The specification bounds the supply current at tt only. The lock transient ran 105 us at every corner with no time step too small.
 
-At ff_hot the cutoff misses its limit because the bank's off switches conduct their leakage at zero Vds, which lowers the Q of both sections in the slave and not in the master (doc/notes/model-agreement-ff-hot.md). At ss_hot on the extracted core the master's common mode ran away after DONE and the master stopped, so the loop never locked and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). Both wait for the folded-cascode gm cell, its CMFB and the bank's off switches at a negative Vgs. The schematic at ss_hot keeps its master and locks 88.0 us after EN, within the 100 us limit but later than any other corner. At ss_hot, bench `model` in the same run holds the master at 1 MHz by VTUNE instead of locking it, and its trimmed slave gives a cutoff of 961.8 kHz, a DC gain of -0.123 dB and 231.1 uVrms of noise.
+At ff_hot the cutoff misses its limit because the bank's off switches conduct their leakage at zero Vds, which lowers the Q of both sections in the slave and not in the master (doc/notes/model-agreement-ff-hot.md). At ss_hot on the extracted core the master's common mode ran away after DONE and the master stopped, so the loop never locked and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). Both wait for the folded-cascode gm cell, its CMFB and the bank's off switches at a negative Vgs. In one run the schematic at ss_hot locked 88.0 us after EN. In an earlier run on the schematic core, started from DONE at code 0 with the reference in another phase, the master stopped as VTUNE ran up. At ss_hot, bench `model` in the same run holds the master at 1 MHz by VTUNE instead of locking it, and its trimmed slave gives a cutoff of 961.8 kHz, a DC gain of -0.123 dB and 231.1 uVrms of noise.
 
 The master alone (bench `master`, extracted core) starts within 1.73 to 2.65 us and runs at 167.3 to 177.2 mVpp, above the 170 mVpp limit at tt, ss_hot and ff_cold. Its nodes sit 2.4 to 66.4 mV from VCM against a limit of 10 mV, and its frequency at VMID is -0.84 to +1.10 % from its Gm/C.
 
