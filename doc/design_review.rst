@@ -249,3 +249,8 @@ Held on the design with the drawn core in every bench, after a clean-clone run o
      - Erodes THD
      - Waits for the folded-cascode gm cell, with at least 14 uA in each pair.
      - ``tuned`` THD at every corner, and THD at codes 0, 6 and 15 at ff_cold
+   * - 36
+     - Bench ``gm_cell`` held a stand-in node. Slave node S3, broken in place, kept 40.4 degrees at ff_cold, code 0.
+     - Blocks CMFB stability
+     - The CMFB amplifier runs at twice its current and widths, which raises the control line's pole.
+     - ``gm_cell`` row ``slave_cmfb_stability``

@@ -17,27 +17,27 @@ Every integrator, in the master and in the slave, is the same cell: a degenerate
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-up sequence, the results by corner and over mismatch, the model's figures and the plots. Every figure below comes from the clean-clone CI run of commit 2626119 (`.ci/run`, which runs `signoff run signoff/lpf.toml`). In benches `tuned`, `matching`, `master` and `model` the master, the first slave integrator, the limiter and the comparator are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from decks with the searched code and the locked VTUNE held.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the start-up sequence, the results by corner and over mismatch, the model's figures and the plots. Every figure below comes from the clean-clone CI run of commit 90c51ae (`.ci/run`, which runs `signoff run signoff/lpf.toml`). In benches `tuned`, `matching`, `master` and `model` the master, the first slave integrator, the limiter and the comparator are the drawn core's reduced extraction, and the rest of the filter is schematic. The whole circuit ran in bench `tuned` with `cap_search` acting through d_cosim, and the held figures come from decks with the searched code and the locked VTUNE held.
 
 | Row | Limit | Figure | Corners without a figure | Bench |
 |---|---|---|---|---|
-| Cutoff after calibration | 940 to 1060 kHz | 977.2 to 991.6 kHz, and 918.8 kHz at ff_hot | ss_hot | `tuned` |
-| Lock from EN, VTUNE within 1 % | at most 100 us | 40.9 to 66.5 us | ss_hot | `tuned` |
-| DC gain | 0 +- 0.5 dB | -0.126 to +0.072 dB | ss_hot | `tuned` |
-| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.7 to -44.9 dB | ss_hot | `tuned` |
-| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 129.8 to 208.5 uVrms, estimated from .noise | ss_hot | `tuned` |
-| Supply current, IREF included | at most 1.0 mA | 0.511 mA at tt | | `tuned` |
-| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 965.8 to 994.0 kHz over 14 samples | samples 12 and 15 | `matching` |
-| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.215 to +0.005 dB over 14 samples | samples 12 and 15 | `matching` |
-| Model against the transistors' cutoff | at most 2 % | -1.238 to -0.021 % | | `model` |
-| Cutoff before calibration (reported) | none | 946.8 kHz at tt, code 6 | | `untuned` |
+| Cutoff after calibration | 940 to 1060 kHz | 977.2 to 991.5 kHz, and 918.9 kHz at ff_hot | ss_hot | `tuned` |
+| Lock from EN, VTUNE within 1 % | at most 100 us | 46.5 to 66.5 us | ss_hot | `tuned` |
+| DC gain | 0 +- 0.5 dB | -0.126 to +0.071 dB | ss_hot | `tuned` |
+| THD, 200 mVpp at 100 kHz | at most -40 dB | -49.8 to -45.0 dB | ss_hot | `tuned` |
+| Output noise, 10 Hz to 1 MHz | at most 250 uVrms | 129.8 to 208.4 uVrms, estimated from .noise | ss_hot | `tuned` |
+| Supply current, IREF included | at most 1.0 mA | 0.559 mA at tt | | `tuned` |
+| Cutoff with mismatch, 16 samples | 940 to 1060 kHz | 973.5 to 992.3 kHz over 10 samples | samples 3, 5, 6, 7, 12 and 15 | `matching` |
+| DC gain with mismatch, 16 samples | 0 +- 0.5 dB | -0.199 to -0.027 dB over 10 samples | samples 3, 5, 6, 7, 12 and 15 | `matching` |
+| Model against the transistors' cutoff | at most 2 % | -1.159 to +0.010 % | | `model` |
+| Cutoff before calibration (reported) | none | 945.8 kHz at tt, code 6 | | `untuned` |
 | Gm change over the VTUNE range | at least -15 % and +15 % | -20.9 % and +17.5 % at the worst corners | | `tuning` |
-| CMFB phase margin, worst node | at least 45 degrees | 58.9 degrees at ff_cold on the stand-in for node 1 of the Q 0.541 section, while slave node S3 misses the limit at code 0 | | `gm_cell` |
+| CMFB phase margin, worst node | at least 45 degrees | 50.2 degrees at ff_cold, slave node S3 at code 0 | | `gm_cell` |
 | Master start-up | at most 10 us | 2.65 us at ss_hot | | `master` |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | | `logic` |
 | Search logic flow | 0 violations, slack at least 0 | 0, setup 74.744 ns, hold 0.101 ns | | `flow` |
 
-The lock transient ran to its end at all five corners. At ff_hot the cutoff misses its limit because the bank's off switches leak at 125 C. At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop did not lock and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). In samples 12 and 15 of bench `matching` the held deck's operating point failed. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason, and each waits for the folded-cascode gm cell.
+The lock transient ran to its end at all five corners. At ff_hot the cutoff misses its limit because the bank's off switches leak at 125 C. At ss_hot the master's common mode ran away after DONE and the master stopped, so the loop did not lock and the held decks did not run (doc/notes/lock-ss-hot-master-dies.md). In samples 3, 5, 6, 7 and 12 of bench `matching` the first held deck's operating point failed, and in sample 15 the master hardly moved with VTUNE, so its trim left the tuning range. The project's own budget rows (Gm/Go, headroom, Kvco and the master's amplitude, drift, common mode and error, also over 16 samples in bench `master_matching`) are printed by the same run, and the crossings of the ranges are in `doc/crossings.md`. Every open item stands in `signoff/pending` with its figure and reason, and each waits for the folded-cascode gm cell.
 
 ## Drawn core
 
@@ -50,16 +50,16 @@ The lock transient ran to its end at all five corners. At ff_hot the cutoff miss
 | DRC, the kit's KLayout deck | 0 markers |
 | LVS, netgen | match |
 | Extraction | capacitance only, reduced by `layout/reduce.py` |
-| Area | 1.219 mm2 |
+| Area | 1.255 mm2 |
 | Planted layout fault (master crossing drawn straight) | fails LVS |
 
 Bench `core_match` holds the master's frequency against the slave integrator's unity-gain frequency at code 6 and VTUNE at half the supply, limit 2 %, on the extracted core.
 
 | Corner | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Error | +0.69 % | +0.70 % | -1.30 % | +1.10 % | +0.07 % |
+| Error | +0.74 % | +0.75 % | -1.25 % | +1.12 % | +0.14 % |
 
-Every bench simulates Magic's extraction with its fingers, resistor segments and capacitances joined, 184 devices and 7 rsil against 693 and 286, which keeps 13.24 pF of the 16.52 pF of wiring (the rest is the series path through the resistor bodies). The whole-circuit benches in the results above run the drawn core in this form. The undrawn slave integrators carry the drawn one's wiring as 1.22 pF a side. The notes `doc/notes/extracted-core-reduction.md` and `doc/notes/slave-wire-load-from-extraction.md` give the reasons.
+Every bench simulates Magic's extraction with its fingers, resistor segments and capacitances joined, 184 devices and 7 rsil against 723 and 286, which keeps 13.39 pF of the 16.68 pF of wiring (the rest is the series path through the resistor bodies). The whole-circuit benches in the results above run the drawn core in this form. The undrawn slave integrators carry the drawn one's wiring as 1.22 pF a side. The notes `doc/notes/extracted-core-reduction.md` and `doc/notes/slave-wire-load-from-extraction.md` give the reasons.
 
 ## Using it
 
@@ -111,7 +111,7 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | `rtl/` | `cap_search.sv` |
 | `flow/` | The script that takes `cap_search` through the kit's stock OpenROAD flow |
 | `model/` | The Python model of the filter and the master, and its long records |
-| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master.py`, `model.py` and `core_match.py` that run several decks or samples |
+| `benches/` | ngspice decks, and the command benches `tuned.py`, `matching.py`, `master.py`, `model.py`, `gm_cell.py` and `core_match.py` that run several decks or samples |
 | `lpf/` | Python measurement code used by the command benches |
 | `signoff/` | The configuration, the specification's locked limits, and the pending list |
 | `tests/` | Unit tests of the measurement code and the model, the logic bench under `tests/logic/`, test inputs under `tests/cases/`, and planted faults under `tests/faults/` |
