@@ -50,8 +50,10 @@ def slave_loops(header, cells, folder, low, high):
     results = {case: {"pm_deg": float("inf"), "gain_db": float("inf"), "dc_return_min": float("inf")} for case in CASES}
     largest = 0.0
     for step in range(STEPS + 1):
-        vtune = low + (high - low) * step / STEPS
         solution = spice.read_solution(folder / f"op{step}")
+        if "tune" not in solution:
+            raise spice.SimulationError(f"op{step} holds no node tune")
+        vtune = solution["tune"]
         offset = max(abs(value) for case in CASES for value in node_offsets(solution, case))
         if offset > BRANCH_LIMIT:
             raise measure.MeasureError(f"at VTUNE {vtune:.4f} V a slave node's common mode lies {offset * 1e3:.0f} mV "
